@@ -1,0 +1,49 @@
+# =============================================================================
+# Makefile : set-up, views, sign-off and tests of agave-guard
+# =============================================================================
+
+PYTHON_BASE  ?= python3.11
+VENV         := .venv
+VENV_HDL21   := .venv-hdl21
+PY           := $(VENV)/bin/python
+PY_HDL21     := $(VENV_HDL21)/bin/python
+export PDK_ROOT ?= /opt/pdk
+export PYTHONPATH := $(CURDIR)
+
+CONFIGS      := signoff/primitives.toml
+
+.PHONY: setup netlists gds signoff test clean
+
+# ---- environments -----------------------------------------------------------
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+$(VENV_HDL21)/.done: requirements-hdl21.txt
+	$(PYTHON_BASE) -m venv $(VENV_HDL21)
+	$(VENV_HDL21)/bin/pip install --quiet -r requirements-hdl21.txt
+	touch $@
+
+setup: $(VENV)/.done $(VENV_HDL21)/.done
+
+# ---- views ------------------------------------------------------------------
+
+netlists: $(VENV_HDL21)/.done
+	$(PY_HDL21) -m agave_guard.circuits.gallery --out cells
+
+gds: $(VENV)/.done
+	$(PY) -m agave_guard.layout.gallery --out build/gds
+
+# ---- sign-off and tests -----------------------------------------------------
+
+signoff: gds netlists
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+test: setup gds netlists
+	$(PY) -m pytest -q tests
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,97 @@
+# =============================================================================
+# kit.py : SG13G2 paths, layer numbers and the SG13_dev loader
+# =============================================================================
+
+import os
+import sys
+import xml.etree.ElementTree as ElementTree
+from functools import lru_cache
+from pathlib import Path
+
+KIT_NAME = "ihp-sg13g2"
+
+
+class KitError(RuntimeError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Paths
+# -----------------------------------------------------------------------------
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2")
+    return Path(root)
+
+
+def kit_root(name=KIT_NAME):
+    if name != KIT_NAME:
+        raise KitError(f"unknown kit '{name}': agave-guard is drawn for {KIT_NAME} only")
+    path = pdk_root() / name
+    if not path.is_dir():
+        raise KitError(f"kit '{name}' not found under PDK_ROOT ({path})")
+    return path
+
+
+def klayout_tech(name=KIT_NAME):
+    return kit_root(name) / "libs.tech" / "klayout"
+
+
+def ngspice_models(name=KIT_NAME):
+    return kit_root(name) / "libs.tech" / "ngspice" / "models"
+
+
+# -----------------------------------------------------------------------------
+# Layers
+# -----------------------------------------------------------------------------
+
+@lru_cache(maxsize=None)
+def layer_table(name=KIT_NAME):
+    lyp = klayout_tech(name) / "tech" / "sg13g2.lyp"
+    if not lyp.is_file():
+        raise KitError(f"layer properties file missing: {lyp}")
+    table = {}
+    for props in ElementTree.parse(lyp).getroot().iter("properties"):
+        layer_name = props.findtext("name")
+        source = props.findtext("source")
+        if not layer_name or not source or "/" not in source:
+            continue
+        layer, datatype = source.split("@")[0].split("/")
+        table[layer_name.strip()] = (int(layer), int(datatype))
+    if not table:
+        raise KitError(f"no layers read from {lyp}")
+    return table
+
+
+def layer(layer_name, name=KIT_NAME):
+    """(layer, datatype) of a kit layer such as 'Metal1.drawing'."""
+    table = layer_table(name)
+    if "." not in layer_name:
+        layer_name += ".drawing"
+    if layer_name not in table:
+        raise KitError(f"unknown layer '{layer_name}' in {KIT_NAME}'s sg13g2.lyp")
+    return table[layer_name]
+
+
+# -----------------------------------------------------------------------------
+# PCell loader
+# -----------------------------------------------------------------------------
+
+@lru_cache(maxsize=None)
+def load_pcells(name=KIT_NAME):
+    """Register the SG13_dev PCell library with klayout.db and return it."""
+    tech = klayout_tech(name)
+    for folder in (tech / "python", tech / "python" / "pycell4klayout-api" / "source" / "python"):
+        if not folder.is_dir():
+            raise KitError(f"kit PCell folder missing: {folder}")
+        if str(folder) not in sys.path:
+            sys.path.append(str(folder))
+    import klayout.db as db
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    library = db.Library.library_by_name("SG13_dev")
+    if library is None:
+        raise KitError("SG13_dev did not register with klayout.db")
+    return library

@@ -1,0 +1,97 @@
+# =============================================================================
+# draw.py : shape, contact and label helpers in micrometres
+# =============================================================================
+
+import math
+
+import klayout.db as db
+
+from agave_guard import kit
+
+DBU = 0.001
+
+# Design rules used by the own wiring (SG13G2 layout rules)
+CONT_SIZE         = 0.16    # Cnt.a
+CONT_SPACE        = 0.18    # Cnt.b
+ACTIV_OVER_CONT   = 0.07    # Cnt.c
+METAL1_OVER_CONT  = 0.05    # M1.c1, kept on every side
+PSD_OVER_ACTIV    = 0.10    # pSD.c1 is 0.03
+PSD_OVER_CONT     = 0.09    # Cnt.g2
+NWELL_OVER_NTAP   = 0.24    # NW.c1
+METAL1_WIDTH      = 0.16    # M1.a
+METAL1_SPACE      = 0.18    # M1.b
+VIA1_SIZE         = 0.19    # V1.a
+VIA1_SPACE        = 0.22    # V1.b
+METAL_OVER_VIA1   = 0.05    # M1.c1 and M2.c1 end-of-line
+
+
+GRID = 0.005
+
+
+def um(value):
+    """Database units of a length in um, on the kit's 5 nm grid."""
+    return int(round(value / GRID)) * int(round(GRID / DBU))
+
+
+def box(x1, y1, x2, y2):
+    return db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
+
+
+class Canvas:
+    """A cell being drawn, with kit layers looked up by name."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self._layers = {}
+
+    def index(self, layer_name):
+        if layer_name not in self._layers:
+            number, datatype = kit.layer(layer_name)
+            self._layers[layer_name] = self.layout.layer(number, datatype)
+        return self._layers[layer_name]
+
+    def rect(self, layer_name, x1, y1, x2, y2):
+        self.cell.shapes(self.index(layer_name)).insert(box(x1, y1, x2, y2))
+
+    def region(self, layer_name):
+        return db.Region(self.cell.begin_shapes_rec(self.index(layer_name)))
+
+    def label(self, text, x, y, x1, y1, x2, y2):
+        """Port label on Metal1: text plus a pin shape over the given box."""
+        self.cell.shapes(self.index("Metal1.text")).insert(db.Text(text, db.Trans(db.Vector(um(x), um(y)))))
+        self.rect("Metal1.pin", x1, y1, x2, y2)
+
+    def place(self, child, x, y, rotate=0):
+        trans = db.Trans(rotate, False, db.Vector(um(x), um(y)))
+        self.cell.insert(db.CellInstArray(child.cell_index(), trans))
+
+
+# -----------------------------------------------------------------------------
+# Contact rows
+# -----------------------------------------------------------------------------
+
+def contact_count(length):
+    """Contacts that fit in a row of the given length, with Activ enclosure."""
+    usable = length - 2 * ACTIV_OVER_CONT
+    if usable < CONT_SIZE:
+        return 0
+    return 1 + int(math.floor((usable - CONT_SIZE) / (CONT_SIZE + CONT_SPACE) + 1e-9))
+
+
+def contact_row(canvas, x1, y1, x2, y2):
+    """Fill a box with a centred array of contacts."""
+    columns = contact_count(x2 - x1)
+    rows = contact_count(y2 - y1)
+    if columns == 0 or rows == 0:
+        raise ValueError(f"no contact fits in {x2 - x1:.3f} x {y2 - y1:.3f} um")
+    pitch = CONT_SIZE + CONT_SPACE
+    x0 = (x1 + x2 - (columns * pitch - CONT_SPACE)) / 2
+    y0 = (y1 + y2 - (rows * pitch - CONT_SPACE)) / 2
+    x0 = round(x0 / 0.005) * 0.005
+    y0 = round(y0 / 0.005) * 0.005
+    for i in range(columns):
+        for j in range(rows):
+            x = x0 + i * pitch
+            y = y0 + j * pitch
+            canvas.rect("Cont.drawing", x, y, x + CONT_SIZE, y + CONT_SIZE)

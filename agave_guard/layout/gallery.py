@@ -1,0 +1,50 @@
+# =============================================================================
+# gallery.py : writes the primitives gallery GDS files
+# =============================================================================
+
+import argparse
+from pathlib import Path
+
+import klayout.db as db
+
+from agave_guard.layout import diode_strips, rppd_string
+from agave_guard.sizing import primitives
+
+
+def build_cell(name):
+    """A fresh layout holding one gallery cell as its top cell."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    if name in primitives.DIODE_STRIPS:
+        top = diode_strips.build(layout, name, primitives.DIODE_STRIPS[name])
+    elif name in primitives.RPPD_STRINGS:
+        top = rppd_string.build(layout, name, primitives.RPPD_STRINGS[name])
+    else:
+        raise KeyError(f"no gallery cell named {name!r}")
+    return layout, top
+
+
+def write(name, folder):
+    layout, top = build_cell(name)
+    path = Path(folder) / f"{name}.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
+
+    # PCell variants are written as plain cells, so that other tools read the file alone
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(str(path), options)
+    return path
+
+
+def main():
+    parser = argparse.ArgumentParser(description="write the primitives gallery GDS")
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("cells", nargs="*")
+    args = parser.parse_args()
+    for name in args.cells or primitives.gallery_cells():
+        print(write(name, args.out))
+
+
+if __name__ == "__main__":
+    main()
