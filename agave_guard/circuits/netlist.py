@@ -1,0 +1,228 @@
+# =============================================================================
+# netlist.py : strict reader of the gallery subcircuit netlists
+# =============================================================================
+
+import re
+from dataclasses import dataclass
+from decimal import Decimal, InvalidOperation
+from pathlib import Path
+
+# kit subcircuits and their terminal counts
+KIT_DEVICES = {
+    "dantenna":  2,
+    "dpantenna": 2,
+    "rppd":      3,
+}
+
+SIZE_PARAMETERS = ("w", "l")
+
+# longest first, so that meg and mil are not read as milli
+SCALES = [
+    ("meg", Decimal("1e6")),
+    ("mil", Decimal("25.4e-6")),
+    ("t",   Decimal("1e12")),
+    ("g",   Decimal("1e9")),
+    ("k",   Decimal("1e3")),
+    ("m",   Decimal("1e-3")),
+    ("u",   Decimal("1e-6")),
+    ("µ",   Decimal("1e-6")),
+    ("n",   Decimal("1e-9")),
+    ("p",   Decimal("1e-12")),
+    ("f",   Decimal("1e-15")),
+]
+
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(.*)", re.IGNORECASE)
+NAME   = re.compile(r"[A-Za-z_][A-Za-z0-9_\[\]<>.:$#]*")
+
+
+class NetlistError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Instance:
+    name:   str
+    nets:   tuple
+    device: str
+    w:      float    # metres
+    l:      float    # metres
+
+
+@dataclass(frozen=True)
+class Subcircuit:
+    name:      str
+    ports:     tuple
+    instances: tuple
+
+
+# -----------------------------------------------------------------------------
+# Values
+# -----------------------------------------------------------------------------
+
+def value(text, where="value"):
+    """A SPICE number with an optional scale suffix, in base units."""
+    bare = text.strip()
+    if len(bare) >= 2 and bare[0] == bare[-1] and bare[0] in "'\"":
+        bare = bare[1:-1].strip()
+    elif bare.startswith("{") and bare.endswith("}"):
+        bare = bare[1:-1].strip()
+
+    match = NUMBER.fullmatch(bare)
+    if not match:
+        raise NetlistError(f"{where}: {text!r} is not a number")
+    mantissa, suffix = match.groups()
+
+    # Trailing letters after a scale are ignored by SPICE, so 3.75meters reads as
+    # 3.75 milli. Any suffix other than one bare scale is refused here instead.
+    scale = Decimal(1)
+    if suffix:
+        for letters, factor in SCALES:
+            if suffix.lower() == letters:
+                scale = factor
+                break
+        else:
+            raise NetlistError(f"{where}: {text!r} has an unknown scale {suffix!r}")
+
+    try:
+        return float(Decimal(mantissa) * scale)
+    except InvalidOperation as error:
+        raise NetlistError(f"{where}: {text!r} is not a number") from error
+
+
+# -----------------------------------------------------------------------------
+# Lines
+# -----------------------------------------------------------------------------
+
+def logical_lines(text, source):
+    """Comment-free lines with continuations joined, each with its first line number."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError(f"{source}:{number}: continuation with nothing to continue")
+            first, joined = lines[-1]
+            lines[-1] = (first, f"{joined} {line[1:].strip()}")
+            continue
+        lines.append((number, line))
+    return lines
+
+
+def tokens(line):
+    return re.sub(r"\s*=\s*", "=", line).split()
+
+
+def check_name(token, where):
+    if not NAME.fullmatch(token):
+        raise NetlistError(f"{where}: {token!r} is not a net or device name")
+    return token
+
+
+# -----------------------------------------------------------------------------
+# Statements
+# -----------------------------------------------------------------------------
+
+def header(line, where):
+    words = tokens(line)
+    if len(words) < 2:
+        raise NetlistError(f"{where}: .subckt without a name")
+    for word in words[1:]:
+        if "=" in word or word.lower() == "params:":
+            raise NetlistError(f"{where}: subcircuit parameters are not expected ({word!r})")
+        check_name(word, where)
+    return words[1], tuple(words[2:])
+
+
+def instance(line, where):
+    words = tokens(line)
+    positional = [word for word in words if "=" not in word]
+    assignments = [word for word in words if "=" in word]
+    if words[: len(positional)] != positional:
+        raise NetlistError(f"{where}: parameter before a net or device name")
+    if len(positional) < 3:
+        raise NetlistError(f"{where}: instance needs a name, nets and a device")
+
+    name, *nets, device = positional
+    for token in [name, *nets, device]:
+        check_name(token, where)
+
+    if device not in KIT_DEVICES:
+        raise NetlistError(f"{where}: {device!r} is not a known kit device")
+    if len(nets) != KIT_DEVICES[device]:
+        raise NetlistError(f"{where}: {device} takes {KIT_DEVICES[device]} nets, got {len(nets)}")
+
+    # sizes
+    sizes = {}
+    for assignment in assignments:
+        key, _, text = assignment.partition("=")
+        key = key.lower()
+        if key not in SIZE_PARAMETERS:
+            raise NetlistError(f"{where}: parameter {key!r} is not expected on {device}")
+        if key in sizes:
+            raise NetlistError(f"{where}: {key} given twice")
+        if not text:
+            raise NetlistError(f"{where}: {key} has no value")
+        sizes[key] = value(text, f"{where}: {key}")
+    missing = [key for key in SIZE_PARAMETERS if key not in sizes]
+    if missing:
+        raise NetlistError(f"{where}: {device} without {', '.join(missing)}")
+
+    return Instance(name, tuple(nets), device, sizes["w"], sizes["l"])
+
+
+# -----------------------------------------------------------------------------
+# Reading
+# -----------------------------------------------------------------------------
+
+def parse(text, source="<text>"):
+    """The one subcircuit held in a netlist text."""
+    name = None
+    ports = ()
+    instances = []
+    state = "before"
+
+    for number, line in logical_lines(text, source):
+        where = f"{source}:{number}"
+        keyword = line.split()[0].lower()
+
+        if keyword == ".subckt":
+            if state != "before":
+                raise NetlistError(f"{where}: a second .subckt")
+            name, ports = header(line, where)
+            state = "inside"
+        elif keyword == ".ends":
+            if state != "inside":
+                raise NetlistError(f"{where}: .ends without .subckt")
+            closing = line.split()[1:]
+            if closing and closing != [name]:
+                raise NetlistError(f"{where}: .ends {closing[0]} closes {name}")
+            state = "after"
+        elif state == "inside" and keyword[0] == "x":
+            instances.append(instance(line, where))
+        elif keyword == ".end" and state == "after":
+            state = "end"
+        else:
+            raise NetlistError(f"{where}: unparsed line {line!r}")
+
+    if state == "before":
+        raise NetlistError(f"{source}: no .subckt")
+    if state == "inside":
+        raise NetlistError(f"{source}: .subckt {name} has no .ends")
+    if not instances:
+        raise NetlistError(f"{source}: .subckt {name} holds no instances")
+
+    names = [item.name.lower() for item in instances]
+    if len(set(names)) != len(names):
+        raise NetlistError(f"{source}: repeated instance name in {name}")
+    return Subcircuit(name, ports, tuple(instances))
+
+
+def read(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise NetlistError(f"{path}: cannot read netlist ({error.strerror})") from error
+    return parse(text, source=str(path))

@@ -1,0 +1,131 @@
+# =============================================================================
+# hand.py : hand figures from the kit's model cards
+# =============================================================================
+
+import re
+from functools import lru_cache
+
+from agave_guard import kit
+
+# Magic puts the Metal1 drawn over a diode's own diffusion between the diode's
+# terminals, at the kit's area coefficients (ihp-sg13g2-extract.tech), aF/um2
+METAL1_OVER_DIFFUSION_AF_UM2 = 58.168
+METAL1_OVER_FIELD_AF_UM2     = 35.015
+METAL1_INSET_UM              = 0.125    # strip edge to its contact Metal1
+METAL1_MIN_AREA_UM2          = 0.10     # layout grows a lone small strip's Metal1
+
+MIN_DIODE_UM = 0.48
+MAX_DIODE_UM = 1000.0
+MIN_RPPD_UM  = 0.50
+MAX_RPPD_UM  = 1000.0
+
+DIODE_MODELS = {
+    "dantenna":  ("darea", "dperim"),
+    "dpantenna": ("dparea", "dpperim"),
+}
+
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+# -----------------------------------------------------------------------------
+# Model cards
+# -----------------------------------------------------------------------------
+
+def _read(path):
+    if not path.is_file():
+        raise kit.KitError(f"kit model file missing: {path}")
+    return path.read_text()
+
+
+@lru_cache(maxsize=None)
+def diode_card(model):
+    """Parameters of one .MODEL line in diodes.lib, lower-case keys."""
+    text = _read(kit.ngspice_models() / "diodes.lib")
+    match = re.search(rf"^\.MODEL\s+{model}\s+D\s*\((.*?)\)", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise kit.KitError(f"model {model} not found in diodes.lib")
+    card = {}
+    for key, value in re.findall(rf"(\w+)\s*=\s*({_NUMBER})", match.group(1)):
+        card[key.lower()] = float(value)
+    return card
+
+
+def _junction_per_unit(card):
+    for key in ("cj0", "cj", "cjo"):
+        if key in card:
+            return card[key]
+    raise kit.KitError("diode card holds no zero-bias junction capacitance")
+
+
+@lru_cache(maxsize=None)
+def rppd_constants():
+    """Sheet resistance (typ), end resistance per width and width bias of rppd."""
+    corner = _read(kit.ngspice_models() / "cornerRES.lib")
+    typical = re.search(r"\.LIB\s+res_typ\s*\n(.*?)\.ENDL", corner, re.DOTALL)
+    if not typical:
+        raise kit.KitError("res_typ section not found in cornerRES.lib")
+    sheet = re.search(rf"rsh_rppd\s*=\s*({_NUMBER})", typical.group(1))
+    model = _read(kit.ngspice_models() / "resistors_mod.lib")
+    body = re.search(r"\.subckt\s+rppd\b(.*?)\.ends", model, re.DOTALL | re.IGNORECASE)
+    if not sheet or not body:
+        raise kit.KitError("rppd sheet or subcircuit not found in the kit's models")
+    end = re.search(rf"rzspec\s*=\s*({_NUMBER})", body.group(1))
+    bias = re.search(rf"weff\s*=\s*w\s*\+\s*({_NUMBER})", body.group(1))
+    if not end or not bias:
+        raise kit.KitError("rppd rzspec or width bias not found in resistors_mod.lib")
+    return float(sheet.group(1)), float(end.group(1)), float(bias.group(1))
+
+
+# -----------------------------------------------------------------------------
+# Hand figures
+# -----------------------------------------------------------------------------
+
+def _check_size(w, l, low, high, what):
+    for name, value in (("w", w), ("l", l)):
+        if not low <= value <= high:
+            raise ValueError(f"{what} {name} = {value} um lies outside {low} to {high} um")
+
+
+def junction_capacitance(device, w, l, count=1):
+    """Zero-bias junction capacitance cj0 A + cjsw P in farads; sizes in um."""
+    if device not in DIODE_MODELS:
+        raise ValueError(f"no antenna diode named {device!r}")
+    if count < 1:
+        raise ValueError("a strip needs at least one diode")
+    _check_size(w, l, MIN_DIODE_UM, MAX_DIODE_UM, device)
+    area_model, perimeter_model = DIODE_MODELS[device]
+    per_area = _junction_per_unit(diode_card(area_model))          # F per um2
+    per_length = _junction_per_unit(diode_card(perimeter_model))   # F per um
+    return count * (per_area * w * l + per_length * 2 * (w + l))
+
+
+def metal1_capacitance(w, l, count=1, gap=0.5):
+    """Area capacitance of a strip's Metal1 as the extraction places it, in farads.
+
+    Metal1 covers each strip less the inset and joins the strips across the gaps.
+    Edge fringing is left out.
+    """
+    if count < 1 or gap < 0:
+        raise ValueError("a strip needs at least one diode and a gap of zero or more")
+    _check_size(w, l, MIN_DIODE_UM, MAX_DIODE_UM, "strip")
+    inner_w = w - 2 * METAL1_INSET_UM
+    inner_l = l - 2 * METAL1_INSET_UM
+    over_diode = max(inner_w * inner_l, METAL1_MIN_AREA_UM2) * count
+    over_field = (count - 1) * (gap + 2 * METAL1_INSET_UM) * inner_w
+    return 1e-18 * (METAL1_OVER_DIFFUSION_AF_UM2 * over_diode + METAL1_OVER_FIELD_AF_UM2 * over_field)
+
+
+def strip_capacitance(device, w, l, count=1, gap=0.5):
+    """Zero-bias capacitance of a drawn strip: junction plus its Metal1."""
+    return junction_capacitance(device, w, l, count) + metal1_capacitance(w, l, count, gap)
+
+
+def rppd_resistance(w, l, count=1):
+    """Series resistance of rppd segments at typ, sheet plus two ends each; sizes in um."""
+    if count < 1:
+        raise ValueError("a string needs at least one segment")
+    _check_size(w, l, MIN_RPPD_UM, MAX_RPPD_UM, "rppd")
+    sheet, end_per_width, width_bias = rppd_constants()
+    body = sheet * l / (w + width_bias * 1e6)
+    ends = 2 * end_per_width / (w * 1e-6)
+    return count * (body + ends)

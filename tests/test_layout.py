@@ -1,0 +1,62 @@
+# =============================================================================
+# test_layout.py : gallery layouts, rings and labels
+# =============================================================================
+
+import klayout.db as db
+import pytest
+
+from agave_guard.layout import draw, gallery, rings
+from agave_guard.sizing import primitives
+
+
+def _region(layout, top, name):
+    canvas = draw.Canvas(layout, top)
+    return db.Region(top.begin_shapes_rec(canvas.index(name))).merged()
+
+
+def _labels(layout, top):
+    canvas = draw.Canvas(layout, top)
+    return {shape.text_string for shape in top.shapes(canvas.index("Metal1.text")).each() if shape.is_text()}
+
+
+@pytest.mark.parametrize("cell", primitives.gallery_cells())
+def test_every_port_labelled_once(cell):
+    layout, top = gallery.build_cell(cell)
+    assert _labels(layout, top) == set(primitives.ports(cell))
+
+
+@pytest.mark.parametrize("cell", primitives.gallery_cells())
+def test_devices_sit_inside_closed_rings(cell):
+    layout, top = gallery.build_cell(cell)
+    activ = _region(layout, top, "Activ.drawing")
+    rings_found = [polygon for polygon in activ.each() if polygon.holes() > 0]
+    strip = primitives.DIODE_STRIPS.get(cell)
+    expected = 2 if strip and strip.device == "dpantenna" else 1
+    assert len(rings_found) == expected
+    inner = min(rings_found, key=lambda polygon: polygon.area())
+    hole = db.Region(db.Polygon(list(inner.each_point_hole(0))))
+    devices = activ - db.Region(rings_found)
+    if cell in primitives.RPPD_STRINGS:
+        devices = _region(layout, top, "PolyRes.drawing")
+    assert not devices.is_empty()
+    assert (devices - hole).is_empty()
+
+
+def test_ring_metal_is_closed():
+    layout, top = gallery.build_cell("dant_w20")
+    metal = _region(layout, top, "Metal1.drawing")
+    assert any(polygon.holes() == 1 for polygon in metal.each())
+
+
+def test_ring_too_narrow_fails():
+    layout = db.Layout()
+    canvas = draw.Canvas(layout, layout.create_cell("narrow"))
+    with pytest.raises(ValueError, match="holds no contact"):
+        rings.draw_ring(canvas, (0, 0, 5, 5), "p", width=0.29)
+    with pytest.raises(ValueError, match="kind"):
+        rings.draw_ring(canvas, (0, 0, 5, 5), "x")
+
+
+def test_unknown_gallery_cell_fails():
+    with pytest.raises(KeyError):
+        gallery.build_cell("nocell")

@@ -1,0 +1,51 @@
+# agave-guard
+
+agave-guard is a Python library of parameterised SG13G2 3.3 V layout primitives and the ESD protection
+blocks built from them. The primitives are drawn with klayout.db on the kit's SG13_dev PCells, the
+schematics come from Hdl21 generators, and the benches are plain ngspice decks.
+
+## 1. Set-up and run
+
+The two commands below work on a fresh clone. Each installs what it needs into `.venv` (Python 3.11,
+klayout, numpy, scipy, lcapy, scikit-rf, matplotlib, pytest) and `.venv-hdl21` (hdl21 7.0.0 and
+ihp-hdl21 7.0.0), both pinned in `requirements.txt` and `requirements-hdl21.txt`.
+
+```
+make signoff    # builds every layout and schematic, then runs signoff on every configuration
+make test       # the unit tests, then the same sign-off runs
+```
+
+CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
+
+## 2. Tools the project needs
+
+The machine must provide the tools below. The kit is found through `PDK_ROOT` (default `/opt/pdk`).
+
+| tool | used for |
+|------|----------|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows |
+| ngspice 45, Magic, Netgen, KLayout | called by `signoff` |
+| Python 3.11 | the two virtual environments |
+| the ihp-sg13g2 kit | PCells, layer table and device models |
+
+Only a `signoff` run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failure is on the list of open items in `signoff/pending`, and such a run is not signed off.
+
+## 3. Contents
+
+The repository is laid out as follows.
+
+| path | holds |
+|------|-------|
+| `agave_guard/kit.py` | kit paths, layer numbers read from the kit's sg13g2.lyp, the SG13_dev loader |
+| `agave_guard/layout/` | tap rings, antenna-diode strips, rppd strings and the gallery writer |
+| `agave_guard/circuits/` | Hdl21 generators of the gallery schematics, and a strict netlist reader |
+| `agave_guard/sizing/` | gallery sizes and hand figures from the kit's model cards |
+| `agave_guard/analysis/` | bench figures against hand values |
+| `cells/` | generated SPICE schematics, each naming its generator in its first line |
+| `benches/` | ngspice decks |
+| `signoff/` | configurations, the locked limits and the open items |
+| `doc/` | the design review table and reports |
+| `tests/` | pytest, with own inputs in `tests/cases/` |
+
+The blocks `pad_guard`, `rail_clamp` and `io_guard` are not built yet. `signoff/pending` lists them.
