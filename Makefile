@@ -12,7 +12,7 @@ export PYTHONPATH := $(CURDIR)
 
 CONFIGS      := signoff/primitives.toml
 
-.PHONY: setup netlists gds signoff test clean
+.PHONY: setup netlists gds figures signoff test clean
 
 # ---- environments -----------------------------------------------------------
 
@@ -35,6 +35,10 @@ netlists: $(VENV_HDL21)/.done
 
 gds: $(VENV)/.done
 	$(PY) -m agave_guard.layout.gallery --out build/gds
+
+figures: gds
+	$(PY) -m agave_guard.layout.render build/gds/dpant_w20.gds doc/dpant_w20.png
+	$(PY) -m agave_guard.layout.render build/gds/rppd_x4.gds doc/rppd_x4.png
 
 # ---- sign-off and tests -----------------------------------------------------
 

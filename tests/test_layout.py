@@ -60,3 +60,11 @@ def test_ring_too_narrow_fails():
 def test_unknown_gallery_cell_fails():
     with pytest.raises(KeyError):
         gallery.build_cell("nocell")
+
+
+@pytest.mark.parametrize("cell", list(primitives.DIODE_STRIPS))
+def test_strip_count_drawn(cell):
+    # LVS merges parallel diodes, so the drawn count is checked here
+    layout, top = gallery.build_cell(cell)
+    diodes = _region(layout, top, "Recog.diode")
+    assert diodes.count() == primitives.DIODE_STRIPS[cell].count

@@ -7,7 +7,7 @@ from agave_guard.layout import draw, rings
 
 RING_CLEARANCE   = 0.80    # strip Activ to ring Activ
 WELL_TO_SUBSTRATE = 1.00   # n-well edge to the outer substrate ring's Activ
-MIN_METAL1_AREA  = 0.10    # M1.d is 0.09 um2
+MIN_METAL1_AREA  = 0.09    # M1.d
 
 
 def _bbox_um(cell, canvas, layer_name):

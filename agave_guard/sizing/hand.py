@@ -12,7 +12,7 @@ from agave_guard import kit
 METAL1_OVER_DIFFUSION_AF_UM2 = 58.168
 METAL1_OVER_FIELD_AF_UM2     = 35.015
 METAL1_INSET_UM              = 0.125    # strip edge to its contact Metal1
-METAL1_MIN_AREA_UM2          = 0.10     # layout grows a lone small strip's Metal1
+METAL1_MIN_AREA_UM2          = 0.09     # layout grows a lone small strip's Metal1
 
 MIN_DIODE_UM = 0.48
 MAX_DIODE_UM = 1000.0
@@ -23,6 +23,8 @@ DIODE_MODELS = {
     "dantenna":  ("darea", "dperim"),
     "dpantenna": ("dparea", "dpperim"),
 }
+CORNER_MODELS = {"dantenna": "dcorner", "dpantenna": "dpcorner"}
+DIODE_CORNERS = 4
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -97,6 +99,28 @@ def junction_capacitance(device, w, l, count=1):
     per_area = _junction_per_unit(diode_card(area_model))          # F per um2
     per_length = _junction_per_unit(diode_card(perimeter_model))   # F per um
     return count * (per_area * w * l + per_length * 2 * (w + l))
+
+
+def series_resistance(device, w, l, count=1):
+    """Area, perimeter and corner diodes' series resistances in parallel, in ohms."""
+    if device not in DIODE_MODELS:
+        raise ValueError(f"no antenna diode named {device!r}")
+    if count < 1:
+        raise ValueError("a strip needs at least one diode")
+    _check_size(w, l, MIN_DIODE_UM, MAX_DIODE_UM, device)
+    area_model, perimeter_model = DIODE_MODELS[device]
+    scales = (
+        (area_model, w * l),
+        (perimeter_model, 2 * (w + l)),
+        (CORNER_MODELS[device], DIODE_CORNERS),
+    )
+    conductance = 0.0
+    for model, scale in scales:
+        rs = diode_card(model).get("rs")
+        if not rs or rs <= 0:
+            raise kit.KitError(f"model {model} holds no series resistance")
+        conductance += scale / rs
+    return 1.0 / (count * conductance)
 
 
 def metal1_capacitance(w, l, count=1, gap=0.5):
