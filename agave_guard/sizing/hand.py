@@ -88,14 +88,18 @@ def _check_size(w, l, low, high, what):
             raise ValueError(f"{what} {name} = {value} um lies outside {low} to {high} um")
 
 
-def junction_capacitance(device, w, l, count=1):
-    """Zero-bias junction capacitance cj0 A + cjsw P in farads; sizes in um."""
+def _diode_models(device, w, l, count):
     if device not in DIODE_MODELS:
         raise ValueError(f"no antenna diode named {device!r}")
     if count < 1:
         raise ValueError("a strip needs at least one diode")
     _check_size(w, l, MIN_DIODE_UM, MAX_DIODE_UM, device)
-    area_model, perimeter_model = DIODE_MODELS[device]
+    return DIODE_MODELS[device]
+
+
+def junction_capacitance(device, w, l, count=1):
+    """Zero-bias junction capacitance cj0 A + cjsw P in farads; sizes in um."""
+    area_model, perimeter_model = _diode_models(device, w, l, count)
     per_area = _junction_per_unit(diode_card(area_model))          # F per um2
     per_length = _junction_per_unit(diode_card(perimeter_model))   # F per um
     return count * (per_area * w * l + per_length * 2 * (w + l))
@@ -103,12 +107,7 @@ def junction_capacitance(device, w, l, count=1):
 
 def series_resistance(device, w, l, count=1):
     """Area, perimeter and corner diodes' series resistances in parallel, in ohms."""
-    if device not in DIODE_MODELS:
-        raise ValueError(f"no antenna diode named {device!r}")
-    if count < 1:
-        raise ValueError("a strip needs at least one diode")
-    _check_size(w, l, MIN_DIODE_UM, MAX_DIODE_UM, device)
-    area_model, perimeter_model = DIODE_MODELS[device]
+    area_model, perimeter_model = _diode_models(device, w, l, count)
     scales = (
         (area_model, w * l),
         (perimeter_model, 2 * (w + l)),

@@ -1,0 +1,165 @@
+=========================
+agave-guard design review
+=========================
+
+1. Scope
+========
+
+The table in section 2 holds one row for each finding of the first review of the plan. Each row gives
+the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A
+row whose part is not built yet says so and names the part. Section 3 holds the cases of the second
+review. Severity is high where a signed-off block could fail its specification unseen, medium where a
+figure or a check would read wrong, and low where only the schedule is at risk.
+
+2. First review
+===============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The antenna-diode models carry a series resistance fitted in reverse bias, so Im(Y11)/omega at
+       1 GHz reads about half of the junction capacitance and an oversized pad diode passes 300 fF.
+     - high
+     - A locked row holds the pad capacitance at 1 MHz too, and sizing gives the junction figure by hand.
+       The gallery already compares every strip at 1 MHz with cj0 A + cjsw P.
+     - Gallery: the cap rows of signoff/primitives.toml. The pad rows are not built yet (part
+       pad_guard).
+   * - 2
+     - A switch that ramps its conductance to 1 S gives a 12 ps current edge, which hides a late gate
+       and reads 5.3 V where a 2 ns edge gives 7.8 V.
+     - high
+     - The HBM source ramps to 1/1.5 kOhm over 2.5 ns and every HBM deck prints the short-circuit rise,
+       held by a locked row.
+     - Not built yet (part benches/lib/hbm_source.sp with the rail clamp).
+   * - 3
+     - The pad-peak rows cannot pass on antenna diodes, because inside 300 fF a pad diode keeps at least
+       690 Ohm of series resistance.
+     - high
+     - The rows stay printed with the best figure and three attempts, the third on the kit's ESD diodes.
+     - The gallery prints the 60 x 1.9 um dpantenna at 1782.5 V for 1.33 A, checked by hand in
+       tests/test_forward.py. The pad-peak rows are not built yet (part io_guard).
+   * - 4
+     - Three planted faults have nothing to flip, because their rows fail already or the chosen trigger
+       has no capacitor.
+     - medium
+     - Each fault names the item it must flip and the condition for a catch. A fault that cannot flip
+       yet is written as a case and listed in signoff/pending.
+     - Not built yet (parts rail_clamp, pad_guard and the ring check). The four fault rows stand in
+       signoff/pending.
+   * - 5
+     - The half-width clamp fault fails the rail peak only while MESD stays under about 2.1 mm.
+     - medium
+     - sizing prints the minimum width and the half-width figure. A fault that the chosen width does
+       not catch is listed, and the clamp is not shrunk for it.
+     - Not built yet (part agave_guard/sizing/clamp.py).
+   * - 6
+     - No diode string fits between the leakage at 125 C and the onset at -40 C at thesis sizes.
+     - high
+     - sizing computes the window before any bench, and the selection rule falls back to the trigger
+       that misses the fewest rows by the least.
+     - Not built yet (part agave_guard/sizing/triggers.py).
+   * - 7
+     - A positive-feedback trigger that latches on a powered rail passes every other bench.
+     - high
+     - A locked release row holds the clamp current 10 us after a zap on a powered rail, and the
+       leakage bench settles from both trigger states.
+     - Not built yet (benches release and leak_clamp, part rail_clamp).
+   * - 8
+     - Pad currents at PAD = 0 V and 3.6 V have opposite signs, and ngspice does not scale the dantenna
+       reverse current with area, so 17 instances exceed 50 nA.
+     - medium
+     - The figure is the larger magnitude, and sizing budgets at most 16 dantenna instances on PAD.
+     - Not built yet (bench leak_pad, part pad_guard).
+   * - 9
+     - With 100 fF on every diode a swapped pad and backing diode changes nothing, so the equation check
+       cannot see it.
+     - medium
+     - The three-way comparison also runs with unequal capacitances in both orders.
+     - Not built yet (part agave_guard/analysis/admittance.py, the admittance study).
+   * - 10
+     - The first corner plan paired ss with wcs and ff with bcs, so neither the longest RC at fast MOS
+       nor the shortest RC at slow MOS was run.
+     - high
+     - The locked corners cross MOS and passive corners. The full sweep runs outside CI.
+     - The locked limits files carry the crossed corners. The sweep is not built yet (part
+       corner_sweep).
+   * - 11
+     - The first corner plan implied 105 HBM transients of about 40 s each, beyond 60 minutes of CI on
+       2 cores.
+     - low
+     - CI runs five corners, MESD is drawn with wide fingers, and the plan carries a run count.
+     - Not built yet (part rail_clamp). CI now takes 85 s from a fresh clone on this machine.
+   * - 12
+     - ihp-hdl21 maps no antenna diode and its diode parameters are area and pj, which the kit's
+       subcircuits ignore, so ngspice simulates the default 0.78 x 0.78 um diode.
+     - high
+     - The generators declare dantenna, dpantenna and rppd as external modules with w and l, each given
+       with its prefix.
+     - tests/test_netlists.py checks every netlisted size against sizing and refuses a bare number.
+       The gallery's cap rows and tests/test_gallery_figures.py catch a diode at its default size.
+
+3. Second review
+================
+
+The second review worked four cases from the plan and the specification without simulation. Cases 2, 3
+and 4 were then probed on the kit's device models, as doc/review2_probes.md reports (decks in
+benches/probes/). None of the four parts is built yet, so each rule stands in the reason of the part's
+row in signoff/pending, where it is kept until the part is built and the case becomes a row of the
+project's own configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2.1
+     - The full sweep ran only each block's shortest bench at every crossing, so the rail peak, droop
+       and release rows would never see the sf and fs skews, where an RC inverter's threshold moves most.
+     - high
+     - Every bench that feeds a binding row runs once at every crossing outside CI, and each failing
+       crossing becomes a corner.
+     - Not built yet (part corner_sweep, rule in its pending row). Not simulated, since no trigger
+       exists yet.
+   * - R2.2
+     - A p+ in n-well string diode is a vertical PNP with its collector on VSS, so the string leaks far
+       more than a two-terminal diode model shows.
+     - high
+     - The string is simulated with each diode as the kit's pnpMPA, collector on VSS, or it is made of
+       MOS diodes.
+     - Probe: seven 10 x 10 um stages draw 300 uA at 3.6 V and 125 C as pnpMPA against 2.5 uA as
+       dpantenna, while four hv nMOS diodes of 1/2 um draw 0.43 uA and reach 8 uA at 6.08 V at -40 C.
+       Not built yet (part clamp_triggers, rule in its pending row).
+   * - R2.3
+     - The pad cell is laid out on antenna diodes that cannot meet the 10 V pad peak at any size, and the
+       kit's ESD diodes, which come near, are tried last.
+     - high
+     - The ESD-diode version is sized at schematic level against the pad peak, capacitance and leakage
+       rows, with the MESD width, before any pad_guard layout.
+     - Probe: diodevdd_4kv and diodevss_4kv take 6.58 V and 4.94 V at 1.333 A with 61 fF and 66 fF,
+       where antenna strips near 300 fF take 548 V or more. Not built yet (part pad_guard, rule in its
+       pending row).
+   * - R2.4
+     - The plan prefers a trigger with a capacitor and caps MESD near 2.1 mm so that planted faults are
+       caught, which can select a leakier trigger and forbids the width that buys pad-peak margin.
+     - medium
+     - Trigger and width are chosen from the specification rows alone, and a planted fault that the
+       chosen design does not catch is listed in signoff/pending with its reason.
+     - Probe: at ss and 125 C MESD holds 1.333 A at 4.33 V with 2 mm and 3.38 V with 3 mm, and at 3 mm the
+       half width holds 5.27 V, so the fault cannot flip. Not built yet (part rail_clamp, rule in its
+       pending row).
+
+The probes also disagree with the first review in two places. Finding 6 gives 3.9 uA for six 10 x 10 um
+dpantenna at 3.6 V and 125 C, and the probe reads 12.9 uA at tt. Finding 6 also says that the kit does not
+model the parasitic PNP, while the kit ships it as pnpMPA. The trigger sizing must settle both before it
+relies on either figure.
