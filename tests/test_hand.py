@@ -41,6 +41,23 @@ def test_unknown_diode_and_empty_strip_fail():
         hand.junction_capacitance("dantenna", 1, 1, 0)
 
 
+def test_metal1_edge_term_by_hand():
+    # plate 59.75 x 1.65 um, edge only
+    assert hand.metal1_capacitance(60, 1.9) == pytest.approx(44.749e-18 * 2 * (59.75 + 1.65), rel=1e-9)
+    # two strips: the plate spans both and 0.75 um of field between them
+    two = 44.749e-18 * 2 * (3.5 + 4.05) + 35.015e-18 * 0.75 * 3.5
+    assert hand.metal1_capacitance(3.75, 1.9, 2) == pytest.approx(two, rel=1e-9)
+    # the smallest strip's Metal1 is grown to 0.09 um2
+    assert hand.metal1_capacitance(0.48, 0.48) == pytest.approx(44.749e-18 * 4 * 0.3, rel=1e-9)
+
+
+def test_metal1_term_rejects_bad_counts():
+    with pytest.raises(ValueError):
+        hand.metal1_capacitance(1, 1, 0)
+    with pytest.raises(ValueError):
+        hand.metal1_capacitance(1, 1, 2, -0.01)
+
+
 def test_metal1_term_is_small_beside_junction():
     metal = hand.metal1_capacitance(60, 1.9)
     junction = hand.junction_capacitance("dantenna", 60, 1.9)

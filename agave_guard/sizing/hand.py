@@ -7,12 +7,13 @@ from functools import lru_cache
 
 from agave_guard import kit
 
-# Magic puts the Metal1 drawn over a diode's own diffusion between the diode's
-# terminals, at the kit's area coefficients (ihp-sg13g2-extract.tech), aF/um2
-METAL1_OVER_DIFFUSION_AF_UM2 = 58.168
-METAL1_OVER_FIELD_AF_UM2     = 35.015
+# Metal1 over a diode's own diffusion is on the diode's net and adds only its
+# edge fringe; Metal1 joining strips across field adds area capacitance.
+# Coefficients from the kit's ihp-sg13g2-extract.tech
+METAL1_EDGE_AF_UM            = 44.749   # sideoverlap allm1 over alldifflvnonfet
+METAL1_OVER_FIELD_AF_UM2     = 35.015   # defaultareacap allm1
 METAL1_INSET_UM              = 0.125    # strip edge to its contact Metal1
-METAL1_MIN_AREA_UM2          = 0.09     # layout grows a lone small strip's Metal1
+METAL1_MIN_AREA_UM2          = 0.09     # layout grows a lone small strip's Metal1 for M1.d
 
 MIN_DIODE_UM = 0.48
 MAX_DIODE_UM = 1000.0
@@ -123,19 +124,22 @@ def series_resistance(device, w, l, count=1):
 
 
 def metal1_capacitance(w, l, count=1, gap=0.5):
-    """Area capacitance of a strip's Metal1 as the extraction places it, in farads.
+    """Capacitance of a strip set's joined Metal1 plate, in farads.
 
-    Metal1 covers each strip less the inset and joins the strips across the gaps.
-    Edge fringing is left out.
+    The plate covers the strips less the inset, joined across the gaps. Its
+    edge fringes at the kit's coefficient and the part over the gaps adds area
+    capacitance; the part over the strips adds none.
     """
     if count < 1 or gap < 0:
         raise ValueError("a strip needs at least one diode and a gap of zero or more")
     _check_size(w, l, MIN_DIODE_UM, MAX_DIODE_UM, "strip")
-    inner_w = w - 2 * METAL1_INSET_UM
-    inner_l = l - 2 * METAL1_INSET_UM
-    over_diode = max(inner_w * inner_l, METAL1_MIN_AREA_UM2) * count
-    over_field = (count - 1) * (gap + 2 * METAL1_INSET_UM) * inner_w
-    return 1e-18 * (METAL1_OVER_DIFFUSION_AF_UM2 * over_diode + METAL1_OVER_FIELD_AF_UM2 * over_field)
+    plate_w = w - 2 * METAL1_INSET_UM
+    plate_l = count * l + (count - 1) * gap - 2 * METAL1_INSET_UM
+    if plate_w * plate_l < METAL1_MIN_AREA_UM2:
+        plate_w = plate_l = METAL1_MIN_AREA_UM2 ** 0.5
+    edge = 2 * (plate_w + plate_l)
+    over_field = (count - 1) * (gap + 2 * METAL1_INSET_UM) * plate_w
+    return 1e-18 * (METAL1_EDGE_AF_UM * edge + METAL1_OVER_FIELD_AF_UM2 * over_field)
 
 
 def strip_capacitance(device, w, l, count=1, gap=0.5):

@@ -38,17 +38,20 @@ class RppdString:
 # Gallery
 # -----------------------------------------------------------------------------
 
-# smallest legal diode is 0.48 x 0.48 um; thesis widths 20, 40, 60 um by 1.9 um
+# smallest legal diode is 0.48 x 0.48 um; thesis widths 20, 40, 60 um by 1.9 um;
+# a square and a narrow strip hold the Metal1 edge term of the hand figure
 DIODE_STRIPS = {
     "dant_min":   DiodeStrip("dantenna",  1,  0.48, 0.48),
     "dant_w20":   DiodeStrip("dantenna",  1, 20.00, 1.90),
     "dant_w40":   DiodeStrip("dantenna",  1, 40.00, 1.90),
     "dant_w60":   DiodeStrip("dantenna",  1, 60.00, 1.90),
     "dant_x16":   DiodeStrip("dantenna", 16,  3.75, 1.90),
+    "dant_sq5":   DiodeStrip("dantenna",  1,  5.00, 5.00),
     "dpant_min":  DiodeStrip("dpantenna", 1,  0.48, 0.48),
     "dpant_w20":  DiodeStrip("dpantenna", 1, 20.00, 1.90),
     "dpant_w40":  DiodeStrip("dpantenna", 1, 40.00, 1.90),
     "dpant_w60":  DiodeStrip("dpantenna", 1, 60.00, 1.90),
+    "dpant_n10":  DiodeStrip("dpantenna", 1, 10.00, 0.48),
 }
 
 # smallest legal rppd is 0.5 x 0.5 um
