@@ -28,7 +28,7 @@ figure or a check would read wrong, and low where only the schedule is at risk.
        1 GHz reads about half of the junction capacitance and an oversized pad diode passes 300 fF.
      - high
      - A locked row holds the pad capacitance at 1 MHz too, and sizing gives the junction figure by hand.
-       The gallery already compares every strip at 1 MHz with cj0 A + cjsw P.
+       The gallery already compares every strip at 1 MHz with cj0 A + cjsw P plus its Metal1 edge by hand.
      - Gallery: the cap rows of signoff/primitives.toml. The pad rows are not built yet (part
        pad_guard).
    * - 2
@@ -95,7 +95,8 @@ figure or a check would read wrong, and low where only the schedule is at risk.
        2 cores.
      - low
      - CI runs five corners, MESD is drawn with wide fingers, and the plan carries a run count.
-     - Not built yet (part rail_clamp). CI now takes 85 s from a fresh clone on this machine.
+     - Not built yet (part rail_clamp). The .ci/run of commit 3a1960b took 69 s from a clean clone with an
+       empty HOME on this session's 8-core machine, before any HBM run exists.
    * - 12
      - ihp-hdl21 maps no antenna diode and its diode parameters are area and pj, which the kit's
        subcircuits ignore, so ngspice simulates the default 0.78 x 0.78 um diode.
