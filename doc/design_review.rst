@@ -95,8 +95,8 @@ figure or a check would read wrong, and low where only the schedule is at risk.
        2 cores.
      - low
      - CI runs five corners, MESD is drawn with wide fingers, and the plan carries a run count.
-     - Not built yet (part rail_clamp). The .ci/run of commit 3a1960b took 69 s from a clean clone with an
-       empty HOME on this session's 8-core machine, before any HBM run exists.
+     - Not built yet (part rail_clamp). The .ci/run of commit 5e9b5b8 took 76 s from a clean clone with an
+       empty HOME, held to two cores with taskset, before any HBM run exists.
    * - 12
      - ihp-hdl21 maps no antenna diode and its diode parameters are area and pj, which the kit's
        subcircuits ignore, so ngspice simulates the default 0.78 x 0.78 um diode.

@@ -75,3 +75,10 @@ def test_command_prints_figures(tmp_path, capsys):
     log.write_text(_cap_log())
     assert figures.main(["cap", "--log", str(log)]) == 0
     assert "cap_err_pct_dant_w60 = " in capsys.readouterr().out
+
+
+def test_deck_printing_nothing_fails(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: * run at tt\nNote: Simulation executed from .control section\n")
+    assert figures.main(["res", "--log", str(log)]) == 1
+    assert "missing" in capsys.readouterr().err

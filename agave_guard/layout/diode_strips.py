@@ -5,15 +5,9 @@
 from agave_guard import kit
 from agave_guard.layout import draw, rings
 
-RING_CLEARANCE   = 0.80    # strip Activ to ring Activ
-WELL_TO_SUBSTRATE = 1.00   # n-well edge to the outer substrate ring's Activ
-MIN_METAL1_AREA  = 0.09    # M1.d
-
-
-def _bbox_um(cell, canvas, layer_name):
-    region = canvas.region(layer_name)
-    b = region.bbox()
-    return (b.left * draw.DBU, b.bottom * draw.DBU, b.right * draw.DBU, b.top * draw.DBU)
+RING_CLEARANCE    = 0.80    # strip Activ to ring Activ
+WELL_TO_SUBSTRATE = 1.00    # n-well edge to the outer substrate ring's Activ
+MIN_METAL1_AREA   = 0.09    # M1.d
 
 
 def draw_strips(canvas, strip, x0=0.0, y0=0.0):

@@ -8,7 +8,8 @@ import klayout.db as db
 
 from agave_guard import kit
 
-DBU = 0.001
+DBU  = 0.001
+GRID = 0.005
 
 # Design rules used by the own wiring (SG13G2 layout rules)
 CONT_SIZE         = 0.16    # Cnt.a
@@ -16,16 +17,7 @@ CONT_SPACE        = 0.18    # Cnt.b
 ACTIV_OVER_CONT   = 0.07    # Cnt.c
 METAL1_OVER_CONT  = 0.05    # M1.c1, kept on every side
 PSD_OVER_ACTIV    = 0.10    # pSD.c1 is 0.03
-PSD_OVER_CONT     = 0.09    # Cnt.g2
 NWELL_OVER_NTAP   = 0.24    # NW.c1
-METAL1_WIDTH      = 0.16    # M1.a
-METAL1_SPACE      = 0.18    # M1.b
-VIA1_SIZE         = 0.19    # V1.a
-VIA1_SPACE        = 0.22    # V1.b
-METAL_OVER_VIA1   = 0.05    # M1.c1 and M2.c1 end-of-line
-
-
-GRID = 0.005
 
 
 def um(value):
