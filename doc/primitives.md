@@ -22,10 +22,10 @@ The parameters of each primitive are listed below, with sizes in um.
 | diode strip | device | dantenna or dpantenna |
 | diode strip | count | strips in parallel, stacked along y |
 | diode strip | w, l | each strip's Activ along x and y |
-| diode strip | gap | Activ space between strips (0.5) |
+| diode strip | gap | Activ space between strips (0.5), so the pitch is l + gap |
 | rppd string | count | segments in series, side by side along x |
 | rppd string | w, l | each segment's body along x and y |
-| rppd string | gap | GatPoly space between segments (1.0) |
+| rppd string | gap | GatPoly space between segments (1.0), so the pitch is w + gap |
 | ring | kind, width | p+ substrate tap or n+ tap in n-well, 0.5 wide |
 
 The Metal1 over the strips is joined across the gaps, so the strips' cathode (dantenna) or anode
