@@ -43,7 +43,7 @@ figure or a check would read wrong, and low where only the schedule is at risk.
        690 Ohm of series resistance.
      - high
      - The rows stay printed with the best figure and three attempts, the third on the kit's ESD diodes.
-     - The gallery prints the 60 x 1.9 um dpantenna at 1782.5 V for 1.33 A, checked by hand in
+     - The gallery run of commit 3a1960b prints the 60 x 1.9 um dpantenna at 1782.5 V for 1.33 A, checked by hand in
        tests/test_forward.py. The pad-peak rows are not built yet (part io_guard).
    * - 4
      - Three planted faults have nothing to flip, because their rows fail already or the chosen trigger
