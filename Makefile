@@ -12,7 +12,7 @@ export PYTHONPATH := $(CURDIR)
 
 CONFIGS      := signoff/primitives.toml
 
-.PHONY: setup netlists gds figures signoff test clean
+.PHONY: setup netlists gds figures sizing signoff test clean
 
 # ---- environments -----------------------------------------------------------
 
@@ -39,6 +39,11 @@ gds: $(VENV)/.done
 figures: gds
 	$(PY) -m agave_guard.layout.render build/gds/dpant_w20.gds doc/dpant_w20.png
 	$(PY) -m agave_guard.layout.render build/gds/rppd_x4.gds doc/rppd_x4.png
+
+# ---- sizing -----------------------------------------------------------------
+
+sizing: $(VENV)/.done
+	$(PY) -m agave_guard.sizing.clamp
 
 # ---- sign-off and tests -----------------------------------------------------
 

@@ -16,13 +16,25 @@ def _region(layout, top, name):
 
 def _labels(layout, top):
     canvas = draw.Canvas(layout, top)
-    return {shape.text_string for shape in top.shapes(canvas.index("Metal1.text")).each() if shape.is_text()}
+    found = []
+    for metal in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"):
+        shapes = top.shapes(canvas.index(f"{metal}.text")).each()
+        found += [shape.text_string for shape in shapes if shape.is_text()]
+    return found
+
+
+def _ring_count(cell):
+    if cell in primitives.DIODE_STRIPS:
+        return 2 if primitives.DIODE_STRIPS[cell].device == "dpantenna" else 1
+    if cell in primitives.MOS_ARRAYS:
+        return 2 if primitives.MOS_ARRAYS[cell].device == "sg13_hv_pmos" else 1
+    return 1
 
 
 @pytest.mark.parametrize("cell", primitives.gallery_cells())
 def test_every_port_labelled_once(cell):
     layout, top = gallery.build_cell(cell)
-    assert _labels(layout, top) == set(primitives.ports(cell))
+    assert sorted(_labels(layout, top)) == sorted(primitives.ports(cell))
 
 
 @pytest.mark.parametrize("cell", primitives.gallery_cells())
@@ -30,14 +42,14 @@ def test_devices_sit_inside_closed_rings(cell):
     layout, top = gallery.build_cell(cell)
     activ = _region(layout, top, "Activ.drawing")
     rings_found = [polygon for polygon in activ.each() if polygon.holes() > 0]
-    strip = primitives.DIODE_STRIPS.get(cell)
-    expected = 2 if strip and strip.device == "dpantenna" else 1
-    assert len(rings_found) == expected
+    assert len(rings_found) == _ring_count(cell)
     inner = min(rings_found, key=lambda polygon: polygon.area())
     hole = db.Region(db.Polygon(list(inner.each_point_hole(0))))
     devices = activ - db.Region(rings_found)
     if cell in primitives.RPPD_STRINGS:
         devices = _region(layout, top, "PolyRes.drawing")
+    if cell in primitives.CMIM_ARRAYS:
+        devices = _region(layout, top, "MIM.drawing")
     assert not devices.is_empty()
     assert (devices - hole).is_empty()
 

@@ -77,6 +77,21 @@ def resistance_rows(text):
     return rows
 
 
+def run_log(parser, given):
+    """The run log named on the command line, or the one signoff's post step reads."""
+    if given:
+        return Path(given)
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    parser.error("no run log: give --log or set SIGNOFF_DIR")
+
+
+def read_log(log):
+    if not log.is_file():
+        raise FigureError(f"run log missing: {log}")
+    return log.read_text(errors="replace")
+
+
 COMPARISONS = {"cap": capacitance_rows, "res": resistance_rows}
 
 
@@ -86,16 +101,9 @@ def main(argv=None):
     parser.add_argument("--log", help="run log (default: $SIGNOFF_DIR/run.log)")
     args = parser.parse_args(argv)
 
-    if args.log:
-        log = Path(args.log)
-    elif os.environ.get("SIGNOFF_DIR"):
-        log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        parser.error("no run log: give --log or set SIGNOFF_DIR")
+    log = run_log(parser, args.log)
     try:
-        if not log.is_file():
-            raise FigureError(f"run log missing: {log}")
-        rows = COMPARISONS[args.kind](log.read_text(errors="replace"))
+        rows = COMPARISONS[args.kind](read_log(log))
     except (FigureError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

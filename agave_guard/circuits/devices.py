@@ -14,6 +14,15 @@ class Size:
     l = h.Param(dtype=h.Prefixed, desc="drawn length")
 
 
+@h.paramclass
+class MosSize:
+    """Total drawn width, length and gate fingers of a kit MOS."""
+
+    w  = h.Param(dtype=h.Prefixed, desc="total drawn width")
+    l  = h.Param(dtype=h.Prefixed, desc="drawn length")
+    ng = h.Param(dtype=int, desc="gate fingers")
+
+
 # -----------------------------------------------------------------------------
 # Antenna diodes
 # -----------------------------------------------------------------------------
@@ -43,4 +52,37 @@ rppd = h.ExternalModule(
     port_list = [h.Inout(name="plus"), h.Inout(name="minus"), h.Inout(name="bulk")],
     paramtype = Size,
     desc      = "unsalicided p+ poly resistor",
+)
+
+
+# -----------------------------------------------------------------------------
+# Capacitors
+# -----------------------------------------------------------------------------
+
+# ihp-hdl21's cap module writes w and l as bare numbers, which ngspice reads as metres
+cap_cmim = h.ExternalModule(
+    name      = "cap_cmim",
+    port_list = [h.Inout(name="plus"), h.Inout(name="minus")],
+    paramtype = Size,
+    desc      = "MIM capacitor, plus on the top plate",
+)
+
+
+# -----------------------------------------------------------------------------
+# Transistors
+# -----------------------------------------------------------------------------
+
+# ihp-hdl21 writes its MOS sizes as bare numbers, which ngspice reads as metres
+sg13_hv_nmos = h.ExternalModule(
+    name      = "sg13_hv_nmos",
+    port_list = [h.Inout(name="d"), h.Inout(name="g"), h.Inout(name="s"), h.Inout(name="b")],
+    paramtype = MosSize,
+    desc      = "3.3 V thick-oxide nMOS",
+)
+
+sg13_hv_pmos = h.ExternalModule(
+    name      = "sg13_hv_pmos",
+    port_list = [h.Inout(name="d"), h.Inout(name="g"), h.Inout(name="s"), h.Inout(name="b")],
+    paramtype = MosSize,
+    desc      = "3.3 V thick-oxide pMOS",
 )

@@ -9,8 +9,8 @@ from pathlib import Path
 import hdl21 as h
 from hdl21.prefix import µ
 
-from agave_guard.circuits import netlist
-from agave_guard.circuits.devices import Size, dantenna, dpantenna, rppd
+from agave_guard.circuits import cmim_array, netlist
+from agave_guard.circuits.devices import MosSize, Size, dantenna, dpantenna, rppd, sg13_hv_nmos, sg13_hv_pmos
 from agave_guard.sizing import primitives
 
 COMMAND = "python -m agave_guard.circuits.gallery"
@@ -19,6 +19,11 @@ FORMAT  = "ngspice"
 DIODES = {
     "dantenna":  dantenna,
     "dpantenna": dpantenna,
+}
+
+TRANSISTORS = {
+    "sg13_hv_nmos": sg13_hv_nmos,
+    "sg13_hv_pmos": sg13_hv_pmos,
 }
 
 
@@ -63,11 +68,29 @@ def rppd_string(cell):
     return module
 
 
+def mos_array(cell):
+    """One multi-finger hv MOS; the ring terminal is its bulk."""
+    array  = primitives.MOS_ARRAYS[cell]
+    device = TRANSISTORS[array.device]
+    size   = MosSize(w=array.total_w * µ, l=array.l * µ, ng=array.fingers)
+
+    module = h.Module(name=cell)
+    for port in primitives.ports(cell):
+        module.add(h.Port(name=port))
+
+    module.add(device(size)(d=module.D, g=module.G, s=module.S, b=module.B), name="M0")
+    return module
+
+
 def generate(cell):
     if cell in primitives.DIODE_STRIPS:
         return diode_strip(cell)
     if cell in primitives.RPPD_STRINGS:
         return rppd_string(cell)
+    if cell in primitives.MOS_ARRAYS:
+        return mos_array(cell)
+    if cell in primitives.CMIM_ARRAYS:
+        return cmim_array.generate(cell)
     raise KeyError(f"no gallery cell named {cell!r}")
 
 

@@ -7,14 +7,15 @@ from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-# kit subcircuits and their terminal counts
+# kit subcircuits: terminal count and the size parameters each must carry
 KIT_DEVICES = {
-    "dantenna":  2,
-    "dpantenna": 2,
-    "rppd":      3,
+    "dantenna":     (2, ("w", "l")),
+    "dpantenna":    (2, ("w", "l")),
+    "rppd":         (3, ("w", "l")),
+    "cap_cmim":     (2, ("w", "l")),
+    "sg13_hv_nmos": (4, ("w", "l", "ng")),
+    "sg13_hv_pmos": (4, ("w", "l", "ng")),
 }
-
-SIZE_PARAMETERS = ("w", "l")
 
 # longest first, so that meg and mil are not read as milli
 SCALES = [
@@ -46,6 +47,7 @@ class Instance:
     device: str
     w:      float    # metres
     l:      float    # metres
+    ng:     int = 1  # gate fingers of a MOS
 
 
 @dataclass(frozen=True)
@@ -150,26 +152,32 @@ def instance(line, where):
 
     if device not in KIT_DEVICES:
         raise NetlistError(f"{where}: {device!r} is not a known kit device")
-    if len(nets) != KIT_DEVICES[device]:
-        raise NetlistError(f"{where}: {device} takes {KIT_DEVICES[device]} nets, got {len(nets)}")
+    terminals, parameters = KIT_DEVICES[device]
+    if len(nets) != terminals:
+        raise NetlistError(f"{where}: {device} takes {terminals} nets, got {len(nets)}")
 
     # sizes
     sizes = {}
     for assignment in assignments:
         key, _, text = assignment.partition("=")
         key = key.lower()
-        if key not in SIZE_PARAMETERS:
+        if key not in parameters:
             raise NetlistError(f"{where}: parameter {key!r} is not expected on {device}")
         if key in sizes:
             raise NetlistError(f"{where}: {key} given twice")
         if not text:
             raise NetlistError(f"{where}: {key} has no value")
         sizes[key] = value(text, f"{where}: {key}")
-    missing = [key for key in SIZE_PARAMETERS if key not in sizes]
+    missing = [key for key in parameters if key not in sizes]
     if missing:
         raise NetlistError(f"{where}: {device} without {', '.join(missing)}")
 
-    return Instance(name, tuple(nets), device, sizes["w"], sizes["l"])
+    # a finger count is a whole number with no scale
+    fingers = sizes.get("ng", 1)
+    if fingers != int(fingers) or fingers < 1:
+        raise NetlistError(f"{where}: ng = {fingers} is not a whole number of fingers")
+
+    return Instance(name, tuple(nets), device, sizes["w"], sizes["l"], int(fingers))
 
 
 # -----------------------------------------------------------------------------

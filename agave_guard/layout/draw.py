@@ -49,10 +49,10 @@ class Canvas:
     def region(self, layer_name):
         return db.Region(self.cell.begin_shapes_rec(self.index(layer_name)))
 
-    def label(self, text, x, y, x1, y1, x2, y2):
-        """Port label on Metal1: text plus a pin shape over the given box."""
-        self.cell.shapes(self.index("Metal1.text")).insert(db.Text(text, db.Trans(db.Vector(um(x), um(y)))))
-        self.rect("Metal1.pin", x1, y1, x2, y2)
+    def label(self, text, x, y, x1, y1, x2, y2, metal="Metal1"):
+        """Port label: text plus a pin shape over the given box, on one metal."""
+        self.cell.shapes(self.index(f"{metal}.text")).insert(db.Text(text, db.Trans(db.Vector(um(x), um(y)))))
+        self.rect(f"{metal}.pin", x1, y1, x2, y2)
 
     def place(self, child, x, y, rotate=0):
         trans = db.Trans(rotate, False, db.Vector(um(x), um(y)))
@@ -66,7 +66,7 @@ class Canvas:
 def contact_count(length):
     """Contacts that fit in a row of the given length, with Activ enclosure."""
     usable = length - 2 * ACTIV_OVER_CONT
-    if usable < CONT_SIZE:
+    if usable < CONT_SIZE - 1e-9:
         return 0
     return 1 + int(math.floor((usable - CONT_SIZE) / (CONT_SIZE + CONT_SPACE) + 1e-9))
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from agave_guard.layout import diode_strips, rppd_string
+from agave_guard.layout import cmim_array, diode_strips, mos_array, rppd_string
 from agave_guard.sizing import primitives
 
 
@@ -20,6 +20,10 @@ def build_cell(name):
         top = diode_strips.build(layout, name, primitives.DIODE_STRIPS[name])
     elif name in primitives.RPPD_STRINGS:
         top = rppd_string.build(layout, name, primitives.RPPD_STRINGS[name])
+    elif name in primitives.MOS_ARRAYS:
+        top = mos_array.build(layout, name, primitives.MOS_ARRAYS[name])
+    elif name in primitives.CMIM_ARRAYS:
+        top = cmim_array.build(layout, name, primitives.CMIM_ARRAYS[name])
     else:
         raise KeyError(f"no gallery cell named {name!r}")
     return layout, top

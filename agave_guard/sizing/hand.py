@@ -6,6 +6,7 @@ import re
 from functools import lru_cache
 
 from agave_guard import kit
+from agave_guard.sizing import primitives
 
 # Metal1 over a diode's own diffusion is on the diode's net and adds only its
 # edge fringe; Metal1 joining strips across field adds area capacitance.
@@ -19,6 +20,12 @@ MIN_DIODE_UM = 0.48
 MAX_DIODE_UM = 1000.0
 MIN_RPPD_UM  = 0.50
 MAX_RPPD_UM  = 1000.0
+
+# hv MOS sizes the PCells and the model cards take (finger width, length, fingers)
+MOS_LIMITS = {
+    "sg13_hv_nmos": {"w": (0.30, 100.0), "l": (0.45, 10.0), "fingers": (1, 100)},
+    "sg13_hv_pmos": {"w": (0.30, 100.0), "l": (0.40, 10.0), "fingers": (1, 100)},
+}
 
 DIODE_MODELS = {
     "dantenna":  ("darea", "dperim"),
@@ -77,6 +84,24 @@ def rppd_constants():
     if not end or not bias:
         raise kit.KitError("rppd rzspec or width bias not found in resistors_mod.lib")
     return float(sheet.group(1)), float(end.group(1)), float(bias.group(1))
+
+
+@lru_cache(maxsize=None)
+def interconnect():
+    """Sheet resistance of each conductor and resistance of each via, typical, from the kit's ITF."""
+    path = kit.kit_root() / "libs.tech" / "parasitics" / "itf" / "sg13g2_typ.itf"
+    text = _read(path)
+    sheets = {name: float(value) for name, value in
+              re.findall(rf"^CONDUCTOR\s+(\w+)\s*{{[^}}]*RPSQ=({_NUMBER})", text, re.MULTILINE)}
+    vias = {name: float(value) for name, value in
+            re.findall(rf"^VIA\s+(\w+)\s*{{[^}}]*RPV=({_NUMBER})", text, re.MULTILINE)}
+    for name in ("Metal1", "Metal2", "Metal3"):
+        if name not in sheets:
+            raise kit.KitError(f"no sheet resistance of {name} in {path}")
+    for name in ("Via1", "Via2", "Via3"):
+        if name not in vias:
+            raise kit.KitError(f"no resistance of {name} in {path}")
+    return sheets, vias
 
 
 # -----------------------------------------------------------------------------
@@ -156,3 +181,82 @@ def rppd_resistance(w, l, count=1):
     body = sheet * l / (w + width_bias * 1e6)
     ends = 2 * end_per_width / (w * 1e-6)
     return count * (body + ends)
+
+
+# -----------------------------------------------------------------------------
+# MOS straps
+# -----------------------------------------------------------------------------
+
+def check_mos(array):
+    """Refuse a size the PCell or the model cannot take, or straps too thin for the current."""
+    if array.device not in MOS_LIMITS:
+        raise ValueError(f"no hv MOS named {array.device!r}")
+    limits = MOS_LIMITS[array.device]
+    for name, value in (("w", array.w), ("l", array.l), ("fingers", array.fingers)):
+        low, high = limits[name]
+        if not low <= value <= high:
+            raise ValueError(f"{array.device} {name} = {value} lies outside {low} to {high}")
+    if array.current < 0:
+        raise ValueError(f"current {array.current} A is negative")
+    drop = array.current * strap_resistance(array)
+    if drop > primitives.STRAP_DROP_V:
+        raise ValueError(f"straps drop {drop:.3f} V at {array.current} A, more than {primitives.STRAP_DROP_V} V")
+
+
+def stripe_resistance(w):
+    """Effective resistance of one source or drain stripe of finger width w (um).
+
+    Current enters the stripe evenly along its length and leaves into the
+    stripe's own bands, one every two band pitches p, so the run adds
+    r p^2 / (3 w), as for a line fed evenly and tapped at the middle of every
+    length 2 p.
+    """
+    sheets, vias = interconnect()
+    conductance_per_um = primitives.STRAP_M1_W / sheets["Metal1"] + primitives.STRAP_M2_W / sheets["Metal2"]
+    pitch = primitives.band_height(w) + primitives.BAND_GAP
+    run = pitch ** 2 / (3 * w) / conductance_per_um
+    via1 = primitives.via_count(w)
+    via2 = primitives.band_count(w) // 2 * primitives.via_count(primitives.band_height(w))
+    if via1 < 1 or via2 < 1:
+        raise ValueError(f"a finger of {w} um holds no via column")
+    return run + vias["Via1"] / via1 + vias["Via2"] / via2
+
+
+def contact_pitch(device, l):
+    """Source-drain column pitch of the kit's hv MOS PCell, in um."""
+    path = kit.klayout_tech() / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+    rules = re.findall(rf'"(Cnt_a|Cnt_f)":\s*({_NUMBER})', _read(path))
+    values = dict((name, float(value)) for name, value in rules)
+    if set(values) != {"Cnt_a", "Cnt_f"}:
+        raise kit.KitError(f"Cnt_a or Cnt_f not found in {path}")
+    return l + 2 * values["Cnt_f"] + values["Cnt_a"]
+
+
+def band_resistance(array):
+    """Metal3 bands and Via3 of one net, in ohms.
+
+    A band collects current evenly over the array's length and hands it to its
+    Metal4 half over the half of that length, so it adds r L / 12. The Metal4
+    halves are taken as joined over their area by the level above.
+    """
+    sheets, vias = interconnect()
+    length = array.fingers * contact_pitch(array.device, array.l) + primitives.STRAP_M2_W
+    height = primitives.band_height(array.w)
+    per_net = primitives.band_count(array.w) // 2
+    half = (length - primitives.HALF_GAP) / 2
+    via3 = primitives.via_count(half, primitives.ARRAY_SPACE) * primitives.via_count(height, primitives.ARRAY_SPACE)
+    if via3 < 1:
+        raise ValueError(f"no Via3 fits in a {half:.2f} x {height:.2f} um band half")
+    band = sheets["Metal3"] / height * length / 12 + vias["Via3"] / via3
+    return band / per_net
+
+
+def strap_resistance(array):
+    """Source plus drain resistance from the channel to the Metal4 halves, in ohms."""
+    stripe = stripe_resistance(array.w)
+    columns = array.fingers + 1
+    total = 0.0
+    for k in range(columns):
+        fingers = 1 if k in (0, columns - 1) else 2
+        total += (fingers / array.fingers) ** 2
+    return stripe * total + 2 * band_resistance(array)

@@ -34,6 +34,107 @@ class RppdString:
         return self.w + self.gap
 
 
+# Source and drain straps of a MOS array: Metal1 and Metal2 over every contact
+# column with Via1 along it, Metal3 bands across the fingers alternating source
+# and drain with Via2 only onto their own stripes, and two Metal4 halves (source
+# left, drain right) joining the bands of each net through Via3
+STRAP_M1_W   = 0.29     # holds Via1 with V1.c 0.01 and stays 0.54 um apart
+STRAP_M2_W   = 0.45     # 0.33 um apart at the pMOS pitch, Mn.e 0.24
+BAND_PITCH   = 5.00     # aimed Metal3 band pitch along the fingers
+BAND_GAP     = 0.60     # Mn.f, for bands over 10 um long
+HALF_GAP     = 1.00     # Metal4 source half to drain half
+VIA_SIZE     = 0.19     # V1.a and Vn.a
+VIA_SPACE    = 0.22     # V1.b and Vn.b, in a single column
+ARRAY_SPACE  = 0.29     # Vn.b1, in an array over three by three
+VIA_END      = 0.05     # V1.c1 and Vn.c1, metal beyond the vias
+STRAP_DROP_V = 0.15     # largest strap drop at the current asked
+
+
+def via_count(length, space=VIA_SPACE):
+    """Vias of one row that fit in a metal run of the given length."""
+    usable = length - 2 * VIA_END
+    if usable < VIA_SIZE - 1e-9:
+        return 0
+    return 1 + int((usable - VIA_SIZE) / (VIA_SIZE + space) + 1e-9)
+
+
+def band_count(w):
+    """Metal3 bands across fingers of width w: an even count, source first."""
+    return 2 * max(1, int(w / (2 * BAND_PITCH) + 0.5))
+
+
+def band_height(w):
+    count = band_count(w)
+    return int((w - (count - 1) * BAND_GAP) / count / 0.005 + 1e-9) * 0.005
+
+
+@dataclass(frozen=True)
+class MosArray:
+    """Multi-finger hv MOS on one Activ strip, fingers along x, in um."""
+
+    device: str          # sg13_hv_nmos or sg13_hv_pmos
+    fingers: int
+    w: float             # one finger's width
+    l: float
+    current: float       # A that the source and drain straps carry
+    ring: bool = True    # substrate ring (nMOS) or n-well ring (pMOS)
+
+    @property
+    def total_w(self):
+        return self.fingers * self.w
+
+
+@dataclass(frozen=True)
+class CmimArray:
+    """cap_cmim units placed by rows of group letters, w along x and l along y, in um."""
+
+    w: float
+    l: float
+    pattern: tuple           # rows of group letters, top row first
+    dummies: bool = True     # one ring of dummy units around the pattern
+
+    def __post_init__(self):
+        if not self.pattern or len({len(row) for row in self.pattern}) != 1:
+            raise ValueError(f"pattern {self.pattern} is not a rectangle of rows")
+        letters = set("".join(self.pattern))
+        if len(letters) < 2 or not all(letter.isalpha() and letter.isupper() for letter in letters):
+            raise ValueError(f"pattern {self.pattern} needs two or more groups named A to Z")
+        if "T" in letters:
+            raise ValueError("group T would share its name with the shared plate")
+
+    @property
+    def rows(self):
+        return len(self.pattern)
+
+    @property
+    def columns(self):
+        return len(self.pattern[0])
+
+    @property
+    def groups(self):
+        return sorted(set("".join(self.pattern)))
+
+    @property
+    def dummy_count(self):
+        return 2 * (self.rows + self.columns) + 4 if self.dummies else 0
+
+    @property
+    def instance_count(self):
+        return self.rows * self.columns + self.dummy_count
+
+    def unit_counts(self):
+        text = "".join(self.pattern)
+        return {group: text.count(group) for group in self.groups}
+
+    def ports(self):
+        return ["T", *self.groups, "SUB"]
+
+    def instance_nets(self):
+        """(plus, minus) of every unit: top plate T, bottom plate on its group; dummies on SUB."""
+        active = [("T", group) for row in self.pattern for group in row]
+        return active + [("T", "SUB")] * self.dummy_count
+
+
 # -----------------------------------------------------------------------------
 # Gallery
 # -----------------------------------------------------------------------------
@@ -61,13 +162,30 @@ RPPD_STRINGS = {
     "rppd_long":  RppdString(32, 0.50, 20.00),
 }
 
+# a clamp-sized nMOS of 2 mm as 40 fingers of 50 um, carrying the HBM peak,
+# and two small devices at signal currents
+MOS_ARRAYS = {
+    "hvn_f40w50": MosArray("sg13_hv_nmos", 40, 50.00, 0.45, 1.333),
+    "hvn_f4w5":   MosArray("sg13_hv_nmos",  4,  5.00, 0.45, 0.010),
+    "hvp_f8w10":  MosArray("sg13_hv_pmos",  8, 10.00, 0.40, 0.010),
+}
+
+# 10 x 10 um units (150 fF each); a 2 x 2 without dummies, 4 x 4 of 1:1 and 6 x 6
+# of 1:2 in dummy rings, and the 4 x 4 side by side as the reference
+CMIM_ARRAYS = {
+    "cmim_cc2":   CmimArray(10.0, 10.0, ("AB", "BA"), dummies=False),
+    "cmim_cc4":   CmimArray(10.0, 10.0, ("ABBA", "BAAB", "BAAB", "ABBA")),
+    "cmim_cc6":   CmimArray(10.0, 10.0, ("BBABBA", "BABBAB", "ABBABB", "BBABBA", "BABBAB", "ABBABB")),
+    "cmim_side4": CmimArray(10.0, 10.0, ("AABB", "AABB", "AABB", "AABB")),
+}
+
 # forward-voltage probe: the largest thesis pad diode at the HBM peak current
 FORWARD_CELL = "dpant_w60"
 FORWARD_CURRENT_A = 1.33
 
 
 def gallery_cells():
-    return list(DIODE_STRIPS) + list(RPPD_STRINGS)
+    return list(DIODE_STRIPS) + list(RPPD_STRINGS) + list(MOS_ARRAYS) + list(CMIM_ARRAYS)
 
 
 def ports(cell):
@@ -75,4 +193,8 @@ def ports(cell):
         return ["A", "C"] if DIODE_STRIPS[cell].device == "dantenna" else ["A", "C", "SUB"]
     if cell in RPPD_STRINGS:
         return ["T1", "T2", "SUB"]
+    if cell in MOS_ARRAYS:
+        return ["D", "G", "S", "B"] if MOS_ARRAYS[cell].device == "sg13_hv_nmos" else ["D", "G", "S", "B", "SUB"]
+    if cell in CMIM_ARRAYS:
+        return CMIM_ARRAYS[cell].ports()
     raise KeyError(f"no gallery cell named {cell!r}")

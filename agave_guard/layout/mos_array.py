@@ -1,0 +1,154 @@
+# =============================================================================
+# mos_array.py : multi-finger hv MOS with strapped source, drain and gate
+# =============================================================================
+
+import klayout.db as db
+
+from agave_guard import kit
+from agave_guard.layout import draw, rings
+from agave_guard.sizing import hand, primitives
+
+PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
+
+RING_CLEARANCE    = 1.00    # device outline to ring Activ
+WELL_TO_SUBSTRATE = 1.00    # n-well edge to the outer substrate ring's Activ
+
+# gate bar above the fingers, from the top Activ edge
+POLY_BAR_Y1       = 0.12    # overlaps the PCell's 0.18 um end caps
+POLY_BAR_Y2       = 0.46
+GATE_CONT_Y1      = 0.23    # Cont.e 0.14 to Activ, poly enclosure 0.07
+METAL1_BAR_Y1     = 0.18    # M1.b 0.18 to the source and drain stripes
+METAL1_BAR_Y2     = 0.44
+TGO_OVER_POLY     = 0.34    # TGO.c
+
+
+def _boxes(cell, canvas, layer_name):
+    boxes = []
+    for shape in cell.each_shape(canvas.index(layer_name)):
+        b = shape.bbox()
+        boxes.append((b.left * draw.DBU, b.bottom * draw.DBU, b.right * draw.DBU, b.top * draw.DBU))
+    return sorted(boxes)
+
+
+def _via_array(canvas, layer_name, x1, y1, x2, y2):
+    """Vias filling a box with the metal enclosure on every side; a column where one fits."""
+    size = primitives.VIA_SIZE
+    columns = primitives.via_count(x2 - x1, primitives.ARRAY_SPACE)
+    rows = primitives.via_count(y2 - y1, primitives.ARRAY_SPACE)
+    space = primitives.ARRAY_SPACE
+    if columns <= 3 or rows <= 3:
+        columns = primitives.via_count(x2 - x1)
+        rows = primitives.via_count(y2 - y1)
+        space = primitives.VIA_SPACE
+        if columns > 3 and rows > 3:
+            columns = min(columns, 3)
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no {layer_name} fits in {x2 - x1:.3f} x {y2 - y1:.3f} um")
+    pitch = size + space
+    gx = round(((x1 + x2) - (columns * pitch - space)) / 2 / draw.GRID) * draw.GRID
+    gy = round(((y1 + y2) - (rows * pitch - space)) / 2 / draw.GRID) * draw.GRID
+    for i in range(columns):
+        for j in range(rows):
+            canvas.rect(layer_name, gx + i * pitch, gy + j * pitch, gx + i * pitch + size, gy + j * pitch + size)
+    return columns * rows
+
+
+def draw_device(canvas, array, x0=0.0, y0=0.0):
+    """The PCell, its straps and gate bar; returns the terminal boxes and the outline."""
+    if array.device not in PCELLS:
+        raise ValueError(f"no hv MOS named {array.device!r}")
+    hand.check_mos(array)
+    library = kit.load_pcells()
+    params = {"w": f"{array.total_w:g}u", "l": f"{array.l:g}u", "ng": str(array.fingers)}
+    device = canvas.layout.create_cell(PCELLS[array.device], library.name(), params)
+    if device is None:
+        raise RuntimeError(f"SG13_dev did not draw {PCELLS[array.device]}")
+    canvas.place(device, x0, y0)
+
+    columns = _boxes(device, canvas, "Metal1.drawing")
+    gates = _boxes(device, canvas, "GatPoly.drawing")
+    if len(columns) != array.fingers + 1 or len(gates) != array.fingers:
+        raise RuntimeError(f"{PCELLS[array.device]} drew {len(columns)} contact columns and {len(gates)} gates")
+    w = array.w
+    centres = [x0 + (cx1 + cx2) / 2 for cx1, _, cx2, _ in columns]
+
+    # Metal3 bands across the fingers, source on even bands
+    height = primitives.band_height(w)
+    bands = []
+    for j in range(primitives.band_count(w)):
+        by1 = y0 + j * (height + primitives.BAND_GAP)
+        bands.append(("S" if j % 2 == 0 else "D", by1, by1 + height))
+    bx1 = centres[0] - primitives.STRAP_M2_W / 2
+    bx2 = centres[-1] + primitives.STRAP_M2_W / 2
+    for _, by1, by2 in bands:
+        canvas.rect("Metal3.drawing", bx1, by1, bx2, by2)
+
+    # stripes: source on even columns, drain on odd, Via2 only into their own bands
+    for k, xc in enumerate(centres):
+        net = "S" if k % 2 == 0 else "D"
+        canvas.rect("Metal1.drawing", xc - primitives.STRAP_M1_W / 2, y0, xc + primitives.STRAP_M1_W / 2, y0 + w)
+        canvas.rect("Metal2.drawing", xc - primitives.STRAP_M2_W / 2, y0, xc + primitives.STRAP_M2_W / 2, y0 + w)
+        _via_array(canvas, "Via1.drawing", xc - primitives.STRAP_M1_W / 2, y0, xc + primitives.STRAP_M1_W / 2, y0 + w)
+        for band_net, by1, by2 in bands:
+            if band_net == net:
+                _via_array(canvas, "Via2.drawing", xc - primitives.STRAP_M2_W / 2, by1, xc + primitives.STRAP_M2_W / 2, by2)
+
+    # Metal4 halves: source on the left, drain on the right
+    middle = (bx1 + bx2) / 2
+    halves = {
+        "S": (bx1, y0, middle - primitives.HALF_GAP / 2, y0 + w),
+        "D": (middle + primitives.HALF_GAP / 2, y0, bx2, y0 + w),
+    }
+    for net, (hx1, hy1, hx2, hy2) in halves.items():
+        canvas.rect("Metal4.drawing", hx1, hy1, hx2, hy2)
+        for band_net, by1, by2 in bands:
+            if band_net == net:
+                _via_array(canvas, "Via3.drawing", hx1, by1, hx2, by2)
+
+    # gate bar: poly joining the finger ends, contacted to Metal1
+    gx1, gx2 = x0 + gates[0][0], x0 + gates[-1][2]
+    top = y0 + w
+    canvas.rect("GatPoly.drawing", gx1, top + POLY_BAR_Y1, gx2, top + POLY_BAR_Y2)
+    cy1 = top + GATE_CONT_Y1
+    draw.contact_row(canvas, gx1, cy1 - draw.ACTIV_OVER_CONT, gx2, cy1 + draw.CONT_SIZE + draw.ACTIV_OVER_CONT)
+    gate = (gx1, top + METAL1_BAR_Y1, gx2, top + METAL1_BAR_Y2)
+    canvas.rect("Metal1.drawing", *gate)
+
+    # thick oxide over the gate bar as well
+    outline = device.bbox()
+    ox1, oy1 = x0 + outline.left * draw.DBU, y0 + outline.bottom * draw.DBU
+    ox2 = x0 + outline.right * draw.DBU
+    oy2 = max(y0 + outline.top * draw.DBU, top + POLY_BAR_Y2 + TGO_OVER_POLY)
+    canvas.rect("ThickGateOx.drawing", ox1, oy1, ox2, oy2)
+    return {"S": halves["S"], "D": halves["D"], "G": gate}, (ox1, oy1, ox2, oy2)
+
+
+def build(layout, name, array):
+    """A gallery cell: the device, its ring or rings, and labelled terminals."""
+    cell = layout.create_cell(name)
+    canvas = draw.Canvas(layout, cell)
+    terminals, outline = draw_device(canvas, array)
+
+    for text, metal in (("S", "Metal4"), ("D", "Metal4"), ("G", "Metal1")):
+        x1, y1, x2, y2 = terminals[text]
+        canvas.label(text, (x1 + x2) / 2, (y1 + y2) / 2, x1, y1, x2, y2, metal=metal)
+
+    if not array.ring:
+        return cell
+    c = RING_CLEARANCE
+    x1, y1, x2, y2 = outline
+    inner = (x1 - c, y1 - c, x2 + c, y2 + c)
+    if array.device == "sg13_hv_nmos":
+        rings.draw_ring(canvas, inner, "p", label="B")
+    else:
+        ring = rings.draw_ring(canvas, inner, "n", label="B")
+        g = draw.NWELL_OVER_NTAP + WELL_TO_SUBSTRATE
+        rx1, ry1, rx2, ry2 = ring.outer
+        rings.draw_ring(canvas, (rx1 - g, ry1 - g, rx2 + g, ry2 + g), "p", label="SUB")
+    return cell
+
+
+def region(cell, layout, layer_name):
+    """Merged shapes of one kit layer, for tests and checks."""
+    canvas = draw.Canvas(layout, cell)
+    return db.Region(cell.begin_shapes_rec(canvas.index(layer_name))).merged()

@@ -91,7 +91,120 @@ benches/prim_cap.sp, which has no row). By hand, the area, perimeter and corner 
 resistances in parallel give 1339.3 Ohm, so 1781.2 V is ohmic and about 1.3 V is junction.
 `tests/test_forward.py` simulates the schematic and holds the difference between 0 and 2 V.
 
-## 6. Model limits
+## 6. Capacitor arrays
+
+### 6.1 Design
+
+A capacitor array places equal units of the kit's cmim PCell on a regular grid, each unit belonging to
+the group that its letter in the placement pattern names. The top plates of all units form the shared
+plate T, which is one TopMetal1 sheet over every unit and every gap. Each unit keeps the PCell's own
+Metal5 bottom plate (0.6 um around the MIM) and reaches its group's Metal4 track through one Via4
+under the unit. Every column carries one track for each group that it holds, and the tracks of a column
+end together under its top unit. Under the plates the tracks are shielded from T, which sees them only
+across the 0.6 um gaps between rows. The tracks drop to one Metal3 bus for each group below the array,
+and the buses are of equal length.
+
+When the array has dummies, one ring of dummy units surrounds the pattern. Their top plates are part
+of the T sheet, and their bottom plates are joined into one Metal5 frame that a via stack ties to the
+substrate ring. An edge unit therefore sees the same neighbours as an inner one. Note that the
+dummies load T with their own capacitance to SUB (20 units of 151.6 fF in a 4 x 4 array), which is
+larger than either group.
+
+A closed p+ substrate ring (0.5 um, as in section 1) surrounds the array and the buses. It carries no
+PWell block, so Magic extracts cap_cmim and not cap_rfcmim.
+
+### 6.2 Parameters and ports
+
+The parameters of an array are listed below, with sizes in um.
+
+| parameter | meaning |
+|-----------|---------|
+| w, l | each unit's MIM along x and y |
+| pattern | rows of group letters, top row first (A to Z, T excluded) |
+| dummies | one ring of dummy units around the pattern |
+
+The pitch is the unit plus 1.8 um (two Metal5 enclosures and the 0.6 um Metal5 space). The ports are
+labelled in the top cell on the metals below.
+
+| port | metal | net |
+|------|-------|-----|
+| T | TopMetal1 | shared top plate, the PLUS terminal of every unit |
+| A, B, ... | Metal3 | one group's bottom plates, at the left end of its bus |
+| SUB | Metal1 | substrate ring and the dummies' bottom plates |
+
+The schematic holds one cap_cmim for every drawn unit, the dummies included, which sit between T and
+SUB. LVS merges the parallel units of each net pair, so its 1 % size match would catch a unit wired to
+the wrong group.
+
+### 6.3 Gallery and figures
+
+The gallery holds the arrays below, all of 10 x 10 um units (151.6 fF each by the kit's model). The area
+is the signoff figure of the cell.
+
+| cell | pattern | A : B | dummies | units | area (um2) |
+|------|---------|-------|---------|-------|------------|
+| cmim_cc2 | AB, BA | 2 : 2 | no | 4 | 793.86 |
+| cmim_cc4 | ABBA, BAAB, BAAB, ABBA | 8 : 8 | yes | 36 | 5688.5 |
+| cmim_cc6 | BBABBA, BABBAB, ABBABB, repeated | 12 : 24 | yes | 64 | 9806.7 |
+| cmim_side4 | AABB in every row | 8 : 8 | yes | 36 | 5688.5 |
+
+The figures below come from `signoff run` on a scratch configuration that held these four cells and the
+prim_cmim rows of `signoff/primitives.toml`, on the working tree over commit be91ffc, at tt and on the
+netlists that Magic extracted with capacitance ("c"). That run ends in SIGNOFF PASS, with DRC, LVS and
+extraction clean on all four cells. benches/prim_cmim.sp drives T with 1 V at 1 MHz and holds every group
+plate and SUB at 0 V, and each group's capacitance is the current in its own source over omega. The
+ratio error is the measured ratio B/A against the drawn unit-count ratio
+(`agave_guard/analysis/cmim_figures.py`).
+
+| cell | A (fF) | B (fF) | ratio error | T to A wiring | T to B wiring |
+|------|--------|--------|-------------|---------------|---------------|
+| cmim_cc2 | 306.04 | 306.01 | -0.0091 % | 2.84 fF | 2.81 fF |
+| cmim_cc4 | 1226.23 | 1226.17 | -0.0047 % | 13.43 fF | 13.37 fF |
+| cmim_cc6 | 1839.81 | 3677.85 | -0.0481 % | 20.61 fF | 39.45 fF |
+| cmim_side4 | 1225.98 | 1225.92 | -0.0050 % | 13.18 fF | 13.12 fF |
+
+Each row holds the ratio error within 0.5 % at tt. Solved from the cmim_cc6 pair, the wiring between T
+and a group is 1.57 fF for each unit, most of it the T sheet over the unit's Metal5 enclosure, and
+0.30 fF for each track. Because every column carries a track for both groups, the tracks do not follow
+the 1 : 2 count of cmim_cc6, and that is its remaining -0.048 %. The same netlists at ss_hot and
+ff_cold (`signoff sim` with `--corner ss_hot,ff_cold`) give ratio errors within 0.006 % of those at tt.
+
+### 6.4 Centroids and gradients
+
+The drawn centroid of each group is traced from its bus label through the vias to the MIM shapes
+(`python -m agave_guard.layout.cmim_array`, checked by `tests/test_cmim_array.py`). In every
+common-centroid array each group's centroid lies at the array's centre within 0.1 nm. In cmim_side4
+the centroids of A and B lie 11.8 um left and right of the centre.
+
+A linear capacitance gradient of 1 %/mm along the line through the two centroids would change the
+ratio by the gradient times the distance between them. This is 0 for the common-centroid arrays and
+0.0236 % for cmim_side4, about half of the ratio's random sigma below.
+
+### 6.5 Mismatch
+
+The kit's cap_cmim mismatch (capacitors_mod_mismatch.lib) scales each instance by its own
+agauss(1, 0.01) over the square root of its area in um2, with no term for position. A 10 x 10 um unit
+therefore has a sigma of 0.1 %, and the ratio of groups of nA and nB units has a sigma of
+0.1 % sqrt(1/nA + 1/nB) by hand. Sampled mismatch cannot depend on placement, so the two 4 x 4 arrays
+must give the same sigma, and no gradient is added to the models to make them differ.
+
+The rows take 20 fixed-seed samples and hold the sigma of the ratio error between 0.027 and 0.076 %.
+These are 0.53 and 1.52 times the hand figure of 0.05 %, the 99.8 % interval of a sigma from 20
+samples. The table below gives the sampled sigmas from `signoff sim` on the same netlists, with the
+rows' 20 seeds (which give the rows' values for the two 4 x 4 arrays) and with `--samples 300`.
+
+| cell | hand | 20 samples | 300 samples |
+|------|------|------------|-------------|
+| cmim_cc2 | 0.100 % | 0.097 % | 0.101 % |
+| cmim_cc4 | 0.050 % | 0.064 % | 0.052 % |
+| cmim_cc6 | 0.035 % | 0.031 % | 0.038 % |
+| cmim_side4 | 0.050 % | 0.048 % | 0.051 % |
+
+The difference between cmim_cc4 and cmim_side4 at 20 samples is sampling error, and at 300 samples
+the two read 0.052 and 0.051 %. The benefit of the common centroid is the gradient term of section 6.4,
+which the kit does not model.
+
+## 7. Model limits
 
 The antenna-diode models are fitted in reverse bias. Their series resistance (219 kOhm um2 for
 dantenna, 173 kOhm um2 for dpantenna) sets the forward voltage above, and the kit states that the
@@ -105,7 +218,7 @@ the sizes probed (0.85 fF against 0.99 fF on the 5 x 5 um strip). The kit's coef
 extracted 48 to 52 aF/um, and the plate's drawn edge is not exactly the strip less the inset. On every
 gallery cell the difference stays within 3.4 % of the whole capacitance.
 
-## 7. Layout
+## 8. Layout
 
 The pictures below are rendered by `make figures` from the built GDS.
 
