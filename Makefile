@@ -39,6 +39,8 @@ gds: $(VENV)/.done
 figures: gds
 	$(PY) -m agave_guard.layout.render build/gds/dpant_w20.gds doc/dpant_w20.png
 	$(PY) -m agave_guard.layout.render build/gds/rppd_x4.gds doc/rppd_x4.png
+	$(PY) -m agave_guard.layout.render build/gds/hvn_f4w5.gds doc/hvn_f4w5.png
+	$(PY) -m agave_guard.layout.render build/gds/cmim_cc4.gds doc/cmim_cc4.png
 
 # ---- sizing -----------------------------------------------------------------
 

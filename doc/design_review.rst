@@ -37,7 +37,11 @@ figure or a check would read wrong, and low where only the schedule is at risk.
      - high
      - The HBM source ramps to 1/1.5 kOhm over 2.5 ns and every HBM deck prints the short-circuit rise,
        held by a locked row.
-     - Not built yet (part benches/lib/hbm_source.sp with the rail clamp).
+     - benches/lib/hbm_source.sp. tests/test_hbm_source.py holds the short-circuit peak and rise
+       within 0.5 % and 0.05 % of the hand figures, and a copy patched into the fixed on-resistance
+       switch reads a 0.012 ns rise (doc/clamp_sizing.md, section 3). The gallery's hbm_mesd rows hold the
+       short-circuit copy at tt in the CI run of commit 90a9831. The locked rows of rail_clamp and
+       io_guard are not built yet (parts rail_clamp and io_guard).
    * - 3
      - The pad-peak rows cannot pass on antenna diodes, because inside 300 fF a pad diode keeps at least
        690 Ohm of series resistance.
@@ -58,7 +62,10 @@ figure or a check would read wrong, and low where only the schedule is at risk.
      - medium
      - sizing prints the minimum width and the half-width figure. A fault that the chosen width does
        not catch is listed, and the clamp is not shrunk for it.
-     - Not built yet (part agave_guard/sizing/clamp.py).
+     - agave_guard/sizing/clamp.py, run by `make sizing` in CI. On commit 90a9831 the smallest width is
+       1.1 mm (6.47 V at ss_hot), and the 2 mm gallery width reads 4.41 V with its half width at 6.80 V,
+       so the fault is caught at 2 mm and not above about 2.2 mm (doc/clamp_sizing.md, section 2).
+       The fault entry itself is not built yet (part rail_clamp).
    * - 6
      - No diode string fits between the leakage at 125 C and the onset at -40 C at thesis sizes.
      - high
@@ -95,8 +102,11 @@ figure or a check would read wrong, and low where only the schedule is at risk.
        2 cores.
      - low
      - CI runs five corners, MESD is drawn with wide fingers, and the plan carries a run count.
-     - Not built yet (part rail_clamp). The .ci/run of commit 5e9b5b8 took 76 s from a clean clone with an
-       empty HOME, held to two cores with taskset, before any HBM run exists.
+     - MESD is drawn as 40 fingers of 50 um (gallery cell hvn_f40w50). One HBM transient of it as
+       extracted with capacitance took 0.19 s at ss_hot, and 25 s on Magic's "rc" netlist
+       (doc/clamp_sizing.md, section 4). The .ci/run of commit 90a9831 took 86 s from a clean clone with
+       an empty HOME, held to two cores with taskset, with three HBM runs in it. The blocks are not built
+       yet (part rail_clamp).
    * - 12
      - ihp-hdl21 maps no antenna diode and its diode parameters are area and pj, which the kit's
        subcircuits ignore, so ngspice simulates the default 0.78 x 0.78 um diode.

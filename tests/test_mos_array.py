@@ -121,3 +121,20 @@ def test_drawn_vias_match_the_hand_figure(cell):
     via2 = columns * primitives.band_count(array.w) // 2 * primitives.via_count(primitives.band_height(array.w))
     assert _region(layout, top, "Via1.drawing").count() == via1
     assert _region(layout, top, "Via2.drawing").count() == via2
+
+    # each band meets its own Metal4 half over half the band's length, less half the gap
+    length = array.fingers * hand.contact_pitch(array.device, array.l) + primitives.STRAP_M2_W
+    half = (length - primitives.HALF_GAP) / 2
+    columns, rows, _ = primitives.via_grid(half, primitives.band_height(array.w))
+    assert _region(layout, top, "Via3.drawing").count() == primitives.band_count(array.w) * columns * rows
+
+
+@pytest.mark.parametrize("width, height, expected", [
+    (0.29, 50.0, (1, 122, primitives.VIA_SPACE)),
+    (1.385, 2.2, (3, 5, primitives.VIA_SPACE)),
+    (1.7, 1.7, (3, 4, primitives.VIA_SPACE)),
+    (2.1, 2.1, (4, 4, primitives.ARRAY_SPACE)),
+    (0.28, 1.0, (0, 2, primitives.VIA_SPACE)),
+])
+def test_via_grid_keeps_the_array_space(width, height, expected):
+    assert primitives.via_grid(width, height) == expected

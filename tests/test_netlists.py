@@ -112,6 +112,8 @@ def test_cell_is_generated(cell):
     "netlist_no_subckt.spice",
     "netlist_unreadable_size.spice",
     "netlist_multiplier.spice",
+    "netlist_fraction_fingers.spice",
+    "netlist_no_fingers.spice",
 ])
 def test_garbled_netlist_raises(case):
     with pytest.raises(NetlistError):
@@ -139,6 +141,13 @@ def test_drifted_size_fails():
     circuit = netlist.read(CASES / "netlist_drifted.spice")
     with pytest.raises(AssertionError, match="sizing gives"):
         check(circuit, "dant_w20")
+
+
+def test_drifted_finger_count_fails():
+    circuit = netlist.read(CASES / "netlist_drifted_fingers.spice")
+    assert circuit.instances[0].ng == 2
+    with pytest.raises(AssertionError, match="sizing gives 4"):
+        check(circuit, "hvn_f4w5")
 
 
 # -----------------------------------------------------------------------------

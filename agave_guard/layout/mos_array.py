@@ -2,8 +2,6 @@
 # mos_array.py : multi-finger hv MOS with strapped source, drain and gate
 # =============================================================================
 
-import klayout.db as db
-
 from agave_guard import kit
 from agave_guard.layout import draw, rings
 from agave_guard.sizing import hand, primitives
@@ -33,15 +31,7 @@ def _boxes(cell, canvas, layer_name):
 def _via_array(canvas, layer_name, x1, y1, x2, y2):
     """Vias filling a box with the metal enclosure on every side; a column where one fits."""
     size = primitives.VIA_SIZE
-    columns = primitives.via_count(x2 - x1, primitives.ARRAY_SPACE)
-    rows = primitives.via_count(y2 - y1, primitives.ARRAY_SPACE)
-    space = primitives.ARRAY_SPACE
-    if columns <= 3 or rows <= 3:
-        columns = primitives.via_count(x2 - x1)
-        rows = primitives.via_count(y2 - y1)
-        space = primitives.VIA_SPACE
-        if columns > 3 and rows > 3:
-            columns = min(columns, 3)
+    columns, rows, space = primitives.via_grid(x2 - x1, y2 - y1)
     if columns < 1 or rows < 1:
         raise ValueError(f"no {layer_name} fits in {x2 - x1:.3f} x {y2 - y1:.3f} um")
     pitch = size + space
@@ -147,8 +137,3 @@ def build(layout, name, array):
         rings.draw_ring(canvas, (rx1 - g, ry1 - g, rx2 + g, ry2 + g), "p", label="SUB")
     return cell
 
-
-def region(cell, layout, layer_name):
-    """Merged shapes of one kit layer, for tests and checks."""
-    canvas = draw.Canvas(layout, cell)
-    return db.Region(cell.begin_shapes_rec(canvas.index(layer_name))).merged()

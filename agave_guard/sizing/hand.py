@@ -244,7 +244,8 @@ def band_resistance(array):
     height = primitives.band_height(array.w)
     per_net = primitives.band_count(array.w) // 2
     half = (length - primitives.HALF_GAP) / 2
-    via3 = primitives.via_count(half, primitives.ARRAY_SPACE) * primitives.via_count(height, primitives.ARRAY_SPACE)
+    columns, rows, _ = primitives.via_grid(half, height)
+    via3 = columns * rows
     if via3 < 1:
         raise ValueError(f"no Via3 fits in a {half:.2f} x {height:.2f} um band half")
     band = sheets["Metal3"] / height * length / 12 + vias["Via3"] / via3

@@ -58,6 +58,23 @@ def via_count(length, space=VIA_SPACE):
     return 1 + int((usable - VIA_SIZE) / (VIA_SIZE + space) + 1e-9)
 
 
+def via_grid(width, height):
+    """Columns, rows and space of the vias that fill a box.
+
+    The wider array space holds only past three by three, so a box that fits
+    no more than three either way takes the narrow space, held to three
+    columns where both counts would pass three.
+    """
+    columns = via_count(width, ARRAY_SPACE)
+    rows = via_count(height, ARRAY_SPACE)
+    if columns > 3 and rows > 3:
+        return columns, rows, ARRAY_SPACE
+    columns, rows = via_count(width), via_count(height)
+    if columns > 3 and rows > 3:
+        columns = 3
+    return columns, rows, VIA_SPACE
+
+
 def band_count(w):
     """Metal3 bands across fingers of width w: an even count, source first."""
     return 2 * max(1, int(w / (2 * BAND_PITCH) + 0.5))

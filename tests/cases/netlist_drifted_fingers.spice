@@ -1,0 +1,7 @@
+* =============================================================================
+* netlist_drifted_fingers.spice : hvn_f4w5 netlist of the right width in two fingers
+* =============================================================================
+
+.subckt hvn_f4w5 D G S B
+XM0 D G S B sg13_hv_nmos w=20u l=0.45u ng=2
+.ends

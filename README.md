@@ -13,6 +13,7 @@ ihp-hdl21 7.0.0), both pinned in `requirements.txt` and `requirements-hdl21.txt`
 ```
 make signoff    # builds every layout and schematic, then runs signoff on every configuration
 make test       # the unit tests, then the same sign-off runs
+make sizing     # the MESD width against the HBM peak current at every locked corner
 ```
 
 CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
@@ -38,14 +39,14 @@ The repository is laid out as follows.
 | path | holds |
 |------|-------|
 | `agave_guard/kit.py` | kit paths, layer numbers read from the kit's sg13g2.lyp, the SG13_dev loader |
-| `agave_guard/layout/` | tap rings, antenna-diode strips, rppd strings and the gallery writer |
+| `agave_guard/layout/` | tap rings, antenna-diode strips, rppd strings, hv MOS arrays, cap_cmim arrays and the gallery writer |
 | `agave_guard/circuits/` | Hdl21 generators of the gallery schematics, and a strict netlist reader |
-| `agave_guard/sizing/` | gallery sizes and hand figures from the kit's model cards |
-| `agave_guard/analysis/` | bench figures against hand values |
+| `agave_guard/sizing/` | gallery sizes, hand figures from the kit's model and interconnect files, and the MESD width (`make sizing`) |
+| `agave_guard/analysis/` | bench figures against hand values, HBM source figures, an ngspice runner |
 | `cells/` | generated SPICE schematics, each naming its generator in its first line |
-| `benches/` | ngspice decks |
+| `benches/` | ngspice decks, with the HBM source in `benches/lib/` |
 | `signoff/` | configurations, the locked limits and the open items |
-| `doc/` | the design review table and reports |
+| `doc/` | the gallery datasheet, the clamp sizing report, the design review table and reports |
 | `tests/` | pytest, with own inputs in `tests/cases/` |
 
 The blocks `pad_guard`, `rail_clamp` and `io_guard` are not built yet. `signoff/pending` lists them.

@@ -3,7 +3,9 @@
 ## 1. Design
 
 The primitives of the input protection cell are antenna-diode strips inside tap rings and rppd resistor
-strings. The devices are the kit's SG13_dev PCells (dantenna, dpantenna, rppd). The rings, the Metal1
+strings. The rail clamp adds multi-finger hv MOS arrays (section 7), and the capacitor DAC of the next
+release adds common-centroid cap_cmim arrays (section 6). The devices are the kit's SG13_dev PCells
+(dantenna, dpantenna, rppd, nmosHV, pmosHV, cmim). The rings, the Metal1
 that joins the strips and the straps between resistor segments are drawn by the library. Sizes come from
 `agave_guard/sizing/primitives.py`, which both the layout (`agave_guard/layout/`) and the Hdl21
 generators (`agave_guard/circuits/gallery.py`) read.
@@ -149,9 +151,10 @@ is the signoff figure of the cell.
 | cmim_side4 | AABB in every row | 8 : 8 | yes | 36 | 5688.5 |
 
 The figures below come from `signoff run` on a scratch configuration that held these four cells and the
-prim_cmim rows of `signoff/primitives.toml`, on the working tree over commit be91ffc, at tt and on the
+prim_cmim rows of `signoff/primitives.toml`, on the working tree before commit 90a9831, at tt and on the
 netlists that Magic extracted with capacitance ("c"). That run ends in SIGNOFF PASS, with DRC, LVS and
-extraction clean on all four cells. benches/prim_cmim.sp drives T with 1 V at 1 MHz and holds every group
+extraction clean on all four cells. `signoff run signoff/primitives.toml` on commit 90a9831 gave the
+same ratio errors and the same two 20-sample sigmas. benches/prim_cmim.sp drives T with 1 V at 1 MHz and holds every group
 plate and SUB at 0 V, and each group's capacitance is the current in its own source over omega. The
 ratio error is the measured ratio B/A against the drawn unit-count ratio
 (`agave_guard/analysis/cmim_figures.py`).
@@ -204,7 +207,109 @@ The difference between cmim_cc4 and cmim_side4 at 20 samples is sampling error, 
 the two read 0.052 and 0.051 %. The benefit of the common centroid is the gradient term of section 6.4,
 which the kit does not model.
 
-## 7. Model limits
+## 7. hv MOS arrays
+
+### 7.1 Design
+
+An hv MOS array is one nmosHV or pmosHV PCell of ng fingers of width w, with its source, drain and gate
+joined by the library. The PCell draws one Activ strip, the gate fingers, and a 0.16 um Metal1 line over
+every contact column. Source and drain columns alternate, and the first and the last are sources.
+
+The straps are drawn for the current the array must carry. Every contact column gets a 0.29 um Metal1
+line and a 0.45 um Metal2 line over its whole length, joined by one column of Via1. Metal3 bands cross
+the fingers at a pitch of about 5 um (0.6 um apart), alternating source and drain from the bottom, and
+Via2 joins each band to the columns of its own net only. Two Metal4 halves, the source on the left and
+the drain on the right, join the bands of their net through arrays of Via3. A channel element is
+therefore never more than one band pitch from a band of each of its nets.
+
+A poly bar joins the finger ends above the Activ and is contacted to a Metal1 gate bar. The thick-gate
+oxide is grown over the bar. An nMOS sits inside a closed p+ substrate ring, which is its bulk. A pMOS
+sits in an n-well closed by an n+ ring, which is its bulk, with a p+ substrate ring 1 um outside the
+well. The ring can be left out where a block draws its own around several devices.
+
+### 7.2 Parameters and ports
+
+The parameters of an array are listed below, with sizes in um.
+
+| parameter | meaning |
+|-----------|---------|
+| device | sg13_hv_nmos or sg13_hv_pmos |
+| fingers | gate fingers, 1 to 100 |
+| w, l | each finger's width and the gate length (l at least 0.45 for the nMOS, 0.40 for the pMOS) |
+| current | current in A that the source and drain straps must carry |
+| ring | the bulk ring, on by default |
+
+The ports are labelled in the top cell on the metals below.
+
+| port | metal | net |
+|------|-------|-----|
+| D | Metal4 | drain half, right |
+| S | Metal4 | source half, left |
+| G | Metal1 | gate bar above the fingers |
+| B | Metal1 | the ring (substrate for the nMOS, n-well for the pMOS) |
+| SUB | Metal1 | pMOS only: the outer substrate ring |
+
+The schematic holds one kit device of total width ng w with ng fingers, so LVS compares the drawn
+fingers with that instance.
+
+### 7.3 Strap resistance
+
+The hand figure (`agave_guard/sizing/hand.py`) takes the sheet and via resistances of the kit's
+typical ITF file (Metal1 0.110, Metal2 to Metal4 0.088 Ohm/sq, 9 Ohm a via). A column carries current
+that enters evenly along its length and leaves into its own bands, one every two band pitches p, so it
+adds r p^2 / (3 w), with r the resistance per um of the Metal1 and Metal2 lines in parallel. Its Via1
+and Via2 are added in series. Each column carries the current of its one or two fingers, so the columns
+add as the sum of the squares of their shares. A band collects its current evenly along the array and
+hands it to its Metal4 half over half that length, which adds r L / 12. The Metal4 halves are taken as
+joined over their area by the level above.
+
+The layout refuses an array whose straps would drop more than 0.15 V at its current. The figures of
+the gallery are listed below.
+
+| cell | strap resistance | drop at the current |
+|------|------------------|---------------------|
+| hvn_f40w50 | 59.5 mOhm | 79.3 mV at 1.333 A |
+| hvn_f4w5 | 3.52 Ohm | 35.2 mV at 10 mA |
+| hvp_f8w10 | 0.937 Ohm | 9.4 mV at 10 mA |
+
+Magic's resistance extraction ("rc") of hvn_f40w50 was compared with this figure once. The 40 finger
+devices were replaced by equal current sources and the power in the wiring was read with ngspice, so
+the figure is the same energy average as the hand one. Magic gives 0.233 Ohm. When every resistor of
+more than 1 kOhm in its network is shorted, it gives 0.020 Ohm. Those resistors lie between each
+finger's single terminal point and its 50 um source or drain diffusion, which the contact column in fact
+taps every 0.34 um. Magic therefore charges the whole finger current through the diffusion from one
+point, and its figure is about four times the hand one. The hand figure counts metal and vias only.
+The gallery extracts its MOS cells with capacitance alone ("c"), and the strap drop enters the clamp
+sizing by hand. The comparison was run by hand on a scratch extraction of commit 90a9831 and is not a
+committed test. An HBM transient of the "rc" netlist took 25 s and read 4.61 V at ss_hot, against
+0.19 s and 4.41 V for the "c" netlist.
+
+### 7.4 Gallery and figures
+
+The gallery holds the arrays below. Every figure in this section comes from `signoff run
+signoff/primitives.toml` on commit 90a9831 (the CI run of that commit on a clean clone), which ends in
+SIGNOFF PASS with DRC, LVS and extraction clean on all three cells.
+
+| cell | device | fingers x w x l | bands | area (um2) |
+|------|--------|-----------------|-------|------------|
+| hvn_f40w50 | sg13_hv_nmos | 40 x 50 x 0.45 | 10 | 2030.3 |
+| hvn_f4w5 | sg13_hv_nmos | 4 x 5 x 0.45 | 2 | 70.067 |
+| hvp_f8w10 | sg13_hv_pmos | 8 x 10 x 0.40 | 2 | 261.73 |
+
+hvn_f40w50 is the clamp-sized nMOS (2 mm). benches/hbm_mesd.sp zaps 2 kV into its drain with the gate on
+the drain and the source and bulk grounded, and then forces the transient's peak current into a second
+copy at DC. The row holds the drain voltage at the peak current within 2 % of that DC point. The
+figures are listed below.
+
+| corner | v_peak_v | i_peak_a | at the current peak | DC at that current | difference |
+|--------|----------|----------|---------------------|--------------------|------------|
+| tt | 3.748 V | 1.3200 A | 3.733 V | 3.736 V | -0.073 % |
+| ss_hot | 4.409 V | 1.3194 A | 4.397 V | 4.398 V | -0.034 % |
+| ff_cold | 3.283 V | 1.3204 A | 3.268 V | 3.272 V | -0.097 % |
+
+The same bench's short-circuit copy reads 1.3223 A and 1.998 ns, held by two rows at tt.
+
+## 8. Model limits
 
 The antenna-diode models are fitted in reverse bias. Their series resistance (219 kOhm um2 for
 dantenna, 173 kOhm um2 for dpantenna) sets the forward voltage above, and the kit states that the
@@ -218,10 +323,18 @@ the sizes probed (0.85 fF against 0.99 fF on the 5 x 5 um strip). The kit's coef
 extracted 48 to 52 aF/um, and the plate's drawn edge is not exactly the strip less the inset. On every
 gallery cell the difference stays within 3.4 % of the whole capacitance.
 
-## 8. Layout
+The hv MOS model card states a valid width of 0.30 to 10 um. The clamp-sized nMOS has 50 um fingers,
+so its figures extrapolate the card in width. The PSP card has no snapback or breakdown, so an HBM
+figure of the nMOS is channel conduction alone, and it lies above the card's VDS_MAX of 3.0 V.
+
+## 9. Layout
 
 The pictures below are rendered by `make figures` from the built GDS.
 
 ![dpant_w20](dpant_w20.png)
 
 ![rppd_x4](rppd_x4.png)
+
+![hvn_f4w5](hvn_f4w5.png)
+
+![cmim_cc4](cmim_cc4.png)
