@@ -198,3 +198,20 @@ def test_mismatch_row_follows_the_hand_figure(cell):
     high = hand * math.sqrt(chi2.ppf(0.999, SAMPLES - 1) / (SAMPLES - 1))
     assert row["min"] == pytest.approx(low, abs=0.001)
     assert row["max"] == pytest.approx(high, abs=0.001)
+
+
+# -----------------------------------------------------------------------------
+# Worst group of three, in both orders
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("b_scale, c_scale, expected", [(1.002, 0.99, -1.0), (0.99, 1.002, -1.0)])
+def test_largest_ratio_error_of_three_groups(monkeypatch, b_scale, c_scale, expected):
+    monkeypatch.setattr(primitives, "CMIM_ARRAYS", {"tri": primitives.CmimArray(10.0, 10.0, ("ABC", "CBA"), False)})
+    text = f"c_tri_a_ff = 300\nc_tri_b_ff = {300 * b_scale}\nc_tri_c_ff = {300 * c_scale}\n"
+    assert dict(figures.ratio_rows(text))["ratio_err_pct_tri"] == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("pattern", [("AAB", "BCA"), ("AAC", "CBA")])
+def test_largest_ratio_sigma_of_three_groups(pattern):
+    array = primitives.CmimArray(10.0, 10.0, pattern, False)
+    assert figures.ratio_sigma_pct(array) == pytest.approx(0.1 * math.sqrt(1 / 3 + 1 / 1))
