@@ -8,7 +8,7 @@ import re
 import sys
 
 from agave_guard import kit
-from agave_guard.analysis.gallery_figures import FigureError, read_figures, read_log, run_log
+from agave_guard.analysis.gallery_figures import FigureError, print_rows, read_figures, run_log
 from agave_guard.sizing import primitives
 
 MISMATCH_LIBRARY = "capacitors_mod_mismatch.lib"
@@ -69,15 +69,7 @@ def main(argv=None):
     parser.add_argument("--log", help="run log (default: $SIGNOFF_DIR/run.log)")
     args = parser.parse_args(argv)
 
-    log = run_log(parser, args.log)
-    try:
-        rows = ratio_rows(read_log(log))
-    except FigureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in rows:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_rows(ratio_rows, run_log(parser, args.log))
 
 
 if __name__ == "__main__":

@@ -92,6 +92,18 @@ def read_log(log):
     return log.read_text(errors="replace")
 
 
+def print_rows(compute, log):
+    """Print the rows that compute reads from a run log; exit status 1 when it cannot."""
+    try:
+        rows = compute(read_log(log))
+    except (FigureError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in rows:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 COMPARISONS = {"cap": capacitance_rows, "res": resistance_rows}
 
 
@@ -101,15 +113,7 @@ def main(argv=None):
     parser.add_argument("--log", help="run log (default: $SIGNOFF_DIR/run.log)")
     args = parser.parse_args(argv)
 
-    log = run_log(parser, args.log)
-    try:
-        rows = COMPARISONS[args.kind](read_log(log))
-    except (FigureError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in rows:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_rows(COMPARISONS[args.kind], run_log(parser, args.log))
 
 
 if __name__ == "__main__":
