@@ -12,7 +12,7 @@ export PYTHONPATH := $(CURDIR)
 
 CONFIGS      := signoff/primitives.toml
 
-.PHONY: setup netlists gds figures sizing signoff test clean
+.PHONY: setup netlists gds extract figures sizing signoff test clean
 
 # ---- environments -----------------------------------------------------------
 
@@ -36,11 +36,18 @@ netlists: $(VENV_HDL21)/.done
 gds: $(VENV)/.done
 	$(PY) -m agave_guard.layout.gallery --out build/gds
 
+# own extraction of the cells Magic cannot extract (kit ESD diodes)
+ESD_CELLS = $(shell $(PY) -c 'from agave_guard.sizing import primitives; print(*primitives.ESD_ARRAYS)')
+
+extract: gds netlists
+	@set -e; for cell in $(ESD_CELLS); do $(PY) -m agave_guard.extract $$cell; done
+
 figures: gds
 	$(PY) -m agave_guard.layout.render build/gds/dpant_w20.gds doc/dpant_w20.png
 	$(PY) -m agave_guard.layout.render build/gds/rppd_x4.gds doc/rppd_x4.png
 	$(PY) -m agave_guard.layout.render build/gds/hvn_f4w5.gds doc/hvn_f4w5.png
 	$(PY) -m agave_guard.layout.render build/gds/cmim_cc4.gds doc/cmim_cc4.png
+	$(PY) -m agave_guard.layout.render build/gds/esd_vdd4_x1.gds doc/esd_vdd4_x1.png
 
 # ---- sizing -----------------------------------------------------------------
 
@@ -49,10 +56,10 @@ sizing: $(VENV)/.done
 
 # ---- sign-off and tests -----------------------------------------------------
 
-signoff: gds netlists
+signoff: gds netlists extract
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-test: setup gds netlists
+test: setup gds netlists extract
 	$(PY) -m pytest -q tests
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 

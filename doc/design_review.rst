@@ -174,3 +174,43 @@ The probes also disagree with the first review in two places. Finding 6 gives 3.
 dpantenna at 3.6 V and 125 C, and the probe reads 12.9 uA at tt. Finding 6 also says that the kit does not
 model the parasitic PNP, while the kit ships it as pnpMPA. The trigger sizing must settle both before it
 relies on either figure.
+
+4. Third review
+===============
+
+The third review added findings 17 to 21 on the pad cell's budget. The rows below are those whose part
+is built. Rows 17, 18 and 20 belong to the pad cell's devices and the clamp bound, which are not built
+yet (part pad_guard, rules in its pending row).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - signoff's pex asks the project's own netlist for at least half of Magic's wiring capacitance, and
+       PAD holds a small share of it, so a netlist without any PAD capacitance passes.
+     - high
+     - The own extraction (agave_guard/extract) is held against Magic net by net, PAD and every other
+       port with their couplings, within 10 %.
+     - tests/test_extract.py: PAD agrees on the four ESD arrays and the bare diodevdd_4kv PCell, and a
+       netlist with its PAD capacitance removed fails the comparison. A scratch signoff run confirmed the
+       finding: a netlist with no PAD capacitance and 18 fF in all passed pex on the bare PCell, where
+       Magic finds 33.95 fF. The VDD to substrate figure of the diodevdd cells reads 26 to 32 % over
+       Magic's and is a listed miss (doc/primitives.md, section 11.2).
+   * - 21
+     - The pad peak could be signed off on a netlist without wiring resistance, where one 10 by 100 um
+       Metal2 strap takes the whole PS margin.
+     - high
+     - The own extraction writes the resistance of every HBM net from each device's contacts to its
+       port, from a mesh of the layout at the ITF's typical values, and the ESD arrays join their
+       terminals on stacked metal with a hand strap limit of 0.05 V a port at 1.333 A.
+     - tests/test_extract_resistance.py holds the mesh against squares and via counts by hand. The
+       gallery's vf rows hold each array's voltage at 1.333 A with the extracted resistance in it. The
+       typical ITF sheet gives 0.88 Ohm for the finding's strap, and its 1.03 Ohm is Magic's high
+       corner. The extracted path of one diodevdd_4kv array is 0.258 Ohm, most of it in the PCell's own
+       metal, so the pad budget must take it (part pad_guard).

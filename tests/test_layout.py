@@ -37,7 +37,8 @@ def test_every_port_labelled_once(cell):
     assert sorted(_labels(layout, top)) == sorted(primitives.ports(cell))
 
 
-@pytest.mark.parametrize("cell", primitives.gallery_cells())
+# the kit's ESD PCells draw rings of their own; test_esd_array.py checks those cells
+@pytest.mark.parametrize("cell", [cell for cell in primitives.gallery_cells() if cell not in primitives.ESD_ARRAYS])
 def test_devices_sit_inside_closed_rings(cell):
     layout, top = gallery.build_cell(cell)
     activ = _region(layout, top, "Activ.drawing")

@@ -40,9 +40,18 @@ def expected(cell):
 
 
 def check(circuit, cell):
-    device, count, width, length, fingers = expected(cell)
     assert circuit.name == cell
     assert list(circuit.ports) == primitives.ports(cell)
+    if cell in primitives.ESD_ARRAYS:
+        # the kit's ESD diodes come in fixed sizes, so only the device and the count are held
+        array = primitives.ESD_ARRAYS[cell]
+        assert len(circuit.instances) == array.count
+        for item in circuit.instances:
+            assert item.device == array.device, f"{cell} {item.name}: {item.device}"
+            assert (item.w, item.l) == (None, None), f"{cell} {item.name}: a size on {item.device}"
+        return
+
+    device, count, width, length, fingers = expected(cell)
     assert len(circuit.instances) == count
 
     for item in circuit.instances:
@@ -69,6 +78,10 @@ def check_topology(circuit, cell):
     if cell in primitives.DIODE_STRIPS:
         for item in circuit.instances:
             assert item.nets == ("A", "C"), f"{cell} {item.name}: {item.nets}"
+        return
+    if cell in primitives.ESD_ARRAYS:
+        for item in circuit.instances:
+            assert list(item.nets) == primitives.ports(cell), f"{cell} {item.name}: {item.nets}"
         return
 
     # series chain

@@ -86,3 +86,25 @@ sg13_hv_pmos = h.ExternalModule(
     paramtype = MosSize,
     desc      = "3.3 V thick-oxide pMOS",
 )
+
+
+# -----------------------------------------------------------------------------
+# ESD diodes
+# -----------------------------------------------------------------------------
+
+# ihp-hdl21 maps no ESD diode, and the kit subcircuits take VDD PAD VSS with no size
+ESD_PORTS = ("VDD", "PAD", "VSS")
+
+
+def _esd(name, desc):
+    return h.ExternalModule(
+        name      = name,
+        port_list = [h.Inout(name=port) for port in ESD_PORTS],
+        desc      = desc,
+    )
+
+
+diodevdd_4kv = _esd("diodevdd_4kv", "p+ in n-well ESD diode to VDD, 4 kV HBM")
+diodevdd_2kv = _esd("diodevdd_2kv", "p+ in n-well ESD diode to VDD, 2 kV HBM")
+diodevss_4kv = _esd("diodevss_4kv", "n+ in substrate ESD diode to VSS, 4 kV HBM")
+diodevss_2kv = _esd("diodevss_2kv", "n+ in substrate ESD diode to VSS, 2 kV HBM")

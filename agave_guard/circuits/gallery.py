@@ -10,7 +10,10 @@ import hdl21 as h
 from hdl21.prefix import µ
 
 from agave_guard.circuits import cmim_array, netlist
-from agave_guard.circuits.devices import MosSize, Size, dantenna, dpantenna, rppd, sg13_hv_nmos, sg13_hv_pmos
+from agave_guard.circuits.devices import (
+    MosSize, Size, dantenna, diodevdd_2kv, diodevdd_4kv, diodevss_2kv, diodevss_4kv, dpantenna, rppd,
+    sg13_hv_nmos, sg13_hv_pmos,
+)
 from agave_guard.sizing import primitives
 
 COMMAND = "python -m agave_guard.circuits.gallery"
@@ -24,6 +27,13 @@ DIODES = {
 TRANSISTORS = {
     "sg13_hv_nmos": sg13_hv_nmos,
     "sg13_hv_pmos": sg13_hv_pmos,
+}
+
+ESD_DIODES = {
+    "diodevdd_4kv": diodevdd_4kv,
+    "diodevdd_2kv": diodevdd_2kv,
+    "diodevss_4kv": diodevss_4kv,
+    "diodevss_2kv": diodevss_2kv,
 }
 
 
@@ -82,6 +92,22 @@ def mos_array(cell):
     return module
 
 
+def esd_array(cell):
+    """Kit ESD diodes in parallel, one instance for each drawn, their roles on the array's nets."""
+    array  = primitives.ESD_ARRAYS[cell]
+    device = ESD_DIODES[array.device]
+
+    module = h.Module(name=cell)
+    for port in primitives.ports(cell):
+        module.add(h.Port(name=port))
+
+    # repeated instances, never m=, so that a count fault shows in the netlist
+    terminals = {role: getattr(module, array.net(role)) for role in primitives.ESD_ROLES}
+    for i in range(array.count):
+        module.add(device()(**terminals), name=f"D{i}")
+    return module
+
+
 def generate(cell):
     if cell in primitives.DIODE_STRIPS:
         return diode_strip(cell)
@@ -91,6 +117,8 @@ def generate(cell):
         return mos_array(cell)
     if cell in primitives.CMIM_ARRAYS:
         return cmim_array.generate(cell)
+    if cell in primitives.ESD_ARRAYS:
+        return esd_array(cell)
     raise KeyError(f"no gallery cell named {cell!r}")
 
 

@@ -15,6 +15,10 @@ KIT_DEVICES = {
     "cap_cmim":     (2, ("w", "l")),
     "sg13_hv_nmos": (4, ("w", "l", "ng")),
     "sg13_hv_pmos": (4, ("w", "l", "ng")),
+    "diodevdd_4kv": (3, ()),
+    "diodevdd_2kv": (3, ()),
+    "diodevss_4kv": (3, ()),
+    "diodevss_2kv": (3, ()),
 }
 
 # longest first, so that meg and mil are not read as milli
@@ -45,8 +49,8 @@ class Instance:
     name:   str
     nets:   tuple
     device: str
-    w:      float    # metres
-    l:      float    # metres
+    w:      float    # metres, None for a device of fixed size
+    l:      float    # metres, None for a device of fixed size
     ng:     int = 1  # gate fingers of a MOS
 
 
@@ -177,7 +181,7 @@ def instance(line, where):
     if fingers != int(fingers) or fingers < 1:
         raise NetlistError(f"{where}: ng = {fingers} is not a whole number of fingers")
 
-    return Instance(name, tuple(nets), device, sizes["w"], sizes["l"], int(fingers))
+    return Instance(name, tuple(nets), device, sizes.get("w"), sizes.get("l"), int(fingers))
 
 
 # -----------------------------------------------------------------------------

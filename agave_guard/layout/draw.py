@@ -7,6 +7,7 @@ import math
 import klayout.db as db
 
 from agave_guard import kit
+from agave_guard.sizing import primitives
 
 DBU  = 0.001
 GRID = 0.005
@@ -87,3 +88,22 @@ def contact_row(canvas, x1, y1, x2, y2):
             x = x0 + i * pitch
             y = y0 + j * pitch
             canvas.rect("Cont.drawing", x, y, x + CONT_SIZE, y + CONT_SIZE)
+
+
+# -----------------------------------------------------------------------------
+# Via arrays
+# -----------------------------------------------------------------------------
+
+def via_array(canvas, layer_name, x1, y1, x2, y2):
+    """Vias filling a box with the metal enclosure on every side; returns their count."""
+    size = primitives.VIA_SIZE
+    columns, rows, space = primitives.via_grid(x2 - x1, y2 - y1)
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no {layer_name} fits in {x2 - x1:.3f} x {y2 - y1:.3f} um")
+    pitch = size + space
+    gx = round(((x1 + x2) - (columns * pitch - space)) / 2 / GRID) * GRID
+    gy = round(((y1 + y2) - (rows * pitch - space)) / 2 / GRID) * GRID
+    for i in range(columns):
+        for j in range(rows):
+            canvas.rect(layer_name, gx + i * pitch, gy + j * pitch, gx + i * pitch + size, gy + j * pitch + size)
+    return columns * rows

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from agave_guard.layout import cmim_array, diode_strips, mos_array, rppd_string
+from agave_guard.layout import cmim_array, diode_strips, esd_diodes, mos_array, rppd_string
 from agave_guard.sizing import primitives
 
 
@@ -24,6 +24,8 @@ def build_cell(name):
         top = mos_array.build(layout, name, primitives.MOS_ARRAYS[name])
     elif name in primitives.CMIM_ARRAYS:
         top = cmim_array.build(layout, name, primitives.CMIM_ARRAYS[name])
+    elif name in primitives.ESD_ARRAYS:
+        top = esd_diodes.build(layout, name, primitives.ESD_ARRAYS[name])
     else:
         raise KeyError(f"no gallery cell named {name!r}")
     return layout, top

@@ -28,21 +28,6 @@ def _boxes(cell, canvas, layer_name):
     return sorted(boxes)
 
 
-def _via_array(canvas, layer_name, x1, y1, x2, y2):
-    """Vias filling a box with the metal enclosure on every side; a column where one fits."""
-    size = primitives.VIA_SIZE
-    columns, rows, space = primitives.via_grid(x2 - x1, y2 - y1)
-    if columns < 1 or rows < 1:
-        raise ValueError(f"no {layer_name} fits in {x2 - x1:.3f} x {y2 - y1:.3f} um")
-    pitch = size + space
-    gx = round(((x1 + x2) - (columns * pitch - space)) / 2 / draw.GRID) * draw.GRID
-    gy = round(((y1 + y2) - (rows * pitch - space)) / 2 / draw.GRID) * draw.GRID
-    for i in range(columns):
-        for j in range(rows):
-            canvas.rect(layer_name, gx + i * pitch, gy + j * pitch, gx + i * pitch + size, gy + j * pitch + size)
-    return columns * rows
-
-
 def draw_device(canvas, array, x0=0.0, y0=0.0):
     """The PCell, its straps and gate bar; returns the terminal boxes and the outline."""
     if array.device not in PCELLS:
@@ -78,10 +63,10 @@ def draw_device(canvas, array, x0=0.0, y0=0.0):
         net = "S" if k % 2 == 0 else "D"
         canvas.rect("Metal1.drawing", xc - primitives.STRAP_M1_W / 2, y0, xc + primitives.STRAP_M1_W / 2, y0 + w)
         canvas.rect("Metal2.drawing", xc - primitives.STRAP_M2_W / 2, y0, xc + primitives.STRAP_M2_W / 2, y0 + w)
-        _via_array(canvas, "Via1.drawing", xc - primitives.STRAP_M1_W / 2, y0, xc + primitives.STRAP_M1_W / 2, y0 + w)
+        draw.via_array(canvas, "Via1.drawing", xc - primitives.STRAP_M1_W / 2, y0, xc + primitives.STRAP_M1_W / 2, y0 + w)
         for band_net, by1, by2 in bands:
             if band_net == net:
-                _via_array(canvas, "Via2.drawing", xc - primitives.STRAP_M2_W / 2, by1, xc + primitives.STRAP_M2_W / 2, by2)
+                draw.via_array(canvas, "Via2.drawing", xc - primitives.STRAP_M2_W / 2, by1, xc + primitives.STRAP_M2_W / 2, by2)
 
     # Metal4 halves: source on the left, drain on the right
     middle = (bx1 + bx2) / 2
@@ -93,7 +78,7 @@ def draw_device(canvas, array, x0=0.0, y0=0.0):
         canvas.rect("Metal4.drawing", hx1, hy1, hx2, hy2)
         for band_net, by1, by2 in bands:
             if band_net == net:
-                _via_array(canvas, "Via3.drawing", hx1, by1, hx2, by2)
+                draw.via_array(canvas, "Via3.drawing", hx1, by1, hx2, by2)
 
     # gate bar: poly joining the finger ends, contacted to Metal1
     gx1, gx2 = x0 + gates[0][0], x0 + gates[-1][2]

@@ -261,3 +261,60 @@ def strap_resistance(array):
         fingers = 1 if k in (0, columns - 1) else 2
         total += (fingers / array.fingers) ** 2
     return stripe * total + 2 * band_resistance(array)
+
+
+# -----------------------------------------------------------------------------
+# ESD array straps
+# -----------------------------------------------------------------------------
+
+ESD_LEVELS = ("Via2", "Via3", "Via4", "TopVia1")
+ESD_SHEETS = ("Metal3", "Metal4", "Metal5")
+
+
+def esd_strap_resistance(array, plan=None):
+    """Resistance in ohms from the PAD and comb ports' TopMetal1 pins down to their Metal2 combs.
+
+    The PCell's comb is the device terminal and the pin is taken as joined over
+    its area by the route above. Each via level is a bank in parallel between
+    sheets taken as equipotential. In a row of several, half of each instance's
+    sheet lies outside its net's band: current enters the Metal3 to Metal5
+    stack evenly along the height h and leaves into the band over its part, so
+    a run of length a outside the band adds r a^2 / (3 w h).
+    """
+    if plan is None:
+        from agave_guard.layout import esd_diodes   # the counts are those the layout draws
+        plan = esd_diodes.plan(array)
+    sheets, vias = interconnect()
+    for name in ESD_SHEETS:
+        if name not in sheets:
+            raise kit.KitError(f"no sheet resistance of {name} in the kit's ITF")
+    for name in ESD_LEVELS:
+        if name not in vias:
+            raise kit.KitError(f"no resistance of {name} in the kit's ITF")
+    stack = 1.0 / sum(1.0 / sheets[name] for name in ESD_SHEETS)
+
+    resistance = {}
+    for role, counts in plan.via_counts.items():
+        total = 0.0
+        for level in ESD_LEVELS:
+            if counts.get(level, 0) < 1:
+                raise ValueError(f"{array.device} {role}: no {level} drawn")
+            total += vias[level] / counts[level]
+        if plan.run[role]:
+            length, width, height = plan.run[role]
+            total += stack * length ** 2 / (3 * width * height) / array.count
+        resistance[role] = total
+    return resistance
+
+
+def check_esd(array, plan=None):
+    """Refuse an ESD array whose straps would drop more than the limit at its current."""
+    if array.device not in primitives.ESD_DEVICES:
+        raise ValueError(f"no kit ESD diode named {array.device!r}")
+    if array.current_a < 0:
+        raise ValueError(f"current {array.current_a} A is negative")
+    for role, ohms in esd_strap_resistance(array, plan).items():
+        drop = array.current_a * ohms
+        if drop > primitives.ESD_STRAP_DROP_V:
+            raise ValueError(f"{role} straps drop {drop:.4f} V at {array.current_a} A, "
+                             f"more than {primitives.ESD_STRAP_DROP_V} V")

@@ -2,6 +2,7 @@
 # primitives.py : sizes of the primitives gallery
 # =============================================================================
 
+import re
 from dataclasses import dataclass
 
 
@@ -152,6 +153,64 @@ class CmimArray:
         return active + [("T", "SUB")] * self.dummy_count
 
 
+# Kit ESD diodes of the SG13_dev esd PCell. The subcircuits take their terminals
+# in the order VDD PAD VSS. PAD is the left Metal2 comb, the right comb is VDD on
+# a diodevdd and VSS on a diodevss, and the outer ring is the third terminal.
+ESD_DEVICES       = ("diodevdd_4kv", "diodevdd_2kv", "diodevss_4kv", "diodevss_2kv")
+ESD_ROLES         = ("VDD", "PAD", "VSS")
+ESD_STRAP_DROP_V  = 0.05    # four array ports lie on the PD path, 0.2 V of its 0.5 V wiring budget
+NET_NAME          = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+
+@dataclass(frozen=True)
+class EsdArray:
+    """Kit ESD diodes in a row or a column, with the net on each terminal role."""
+
+    device: str                 # one of ESD_DEVICES
+    count: int
+    axis: str = "x"             # x for a row, y for a column
+    nets: tuple = ()            # role to net, as a dict or pairs; a role not given keeps its name
+    current_a: float = 1.333    # A that the PAD and comb straps carry
+
+    def __post_init__(self):
+        if self.device not in ESD_DEVICES:
+            raise ValueError(f"no kit ESD diode named {self.device!r}")
+        if not isinstance(self.count, int) or self.count < 1:
+            raise ValueError(f"an ESD array needs a whole count of one or more, not {self.count!r}")
+        if self.axis not in ("x", "y"):
+            raise ValueError(f"axis must be 'x' or 'y', not {self.axis!r}")
+
+        # role mapping, held as pairs in the kit's order
+        given = dict(self.nets)
+        unknown = sorted(set(given) - set(ESD_ROLES))
+        if unknown:
+            raise ValueError(f"no terminal role named {', '.join(unknown)}; the roles are {ESD_ROLES}")
+        pairs = tuple((role, given.get(role, role)) for role in ESD_ROLES)
+        names = [net for _, net in pairs]
+        for net in names:
+            if not isinstance(net, str) or not NET_NAME.fullmatch(net):
+                raise ValueError(f"{net!r} is not a net name")
+        if len(set(names)) != len(names):
+            raise ValueError(f"two terminal roles share one net in {dict(pairs)}")
+        object.__setattr__(self, "nets", pairs)
+
+    @property
+    def comb_role(self):
+        """Role of the right Metal2 comb, which carries the HBM current with PAD."""
+        return "VDD" if self.device.startswith("diodevdd") else "VSS"
+
+    @property
+    def ring_role(self):
+        """Role of the outer ring: the substrate on a diodevdd, the n-well on a diodevss."""
+        return "VSS" if self.device.startswith("diodevdd") else "VDD"
+
+    def net(self, role):
+        return dict(self.nets)[role]
+
+    def ports(self):
+        return [self.net(role) for role in ESD_ROLES]
+
+
 # -----------------------------------------------------------------------------
 # Gallery
 # -----------------------------------------------------------------------------
@@ -196,13 +255,21 @@ CMIM_ARRAYS = {
     "cmim_side4": CmimArray(10.0, 10.0, ("AABB", "AABB", "AABB", "AABB")),
 }
 
+# one and two 4kv cells as the pad diodes, eight as a backing diode, and the 2kv
+ESD_ARRAYS = {
+    "esd_vdd4_x1":  EsdArray("diodevdd_4kv", 1),
+    "esd_vdd4_x2":  EsdArray("diodevdd_4kv", 2, "y"),
+    "esd_vss4_x8":  EsdArray("diodevss_4kv", 8, "x"),
+    "esd_vdd2_x1":  EsdArray("diodevdd_2kv", 1),
+}
+
 # forward-voltage probe: the largest thesis pad diode at the HBM peak current
 FORWARD_CELL = "dpant_w60"
 FORWARD_CURRENT_A = 1.33
 
 
 def gallery_cells():
-    return list(DIODE_STRIPS) + list(RPPD_STRINGS) + list(MOS_ARRAYS) + list(CMIM_ARRAYS)
+    return list(DIODE_STRIPS) + list(RPPD_STRINGS) + list(MOS_ARRAYS) + list(CMIM_ARRAYS) + list(ESD_ARRAYS)
 
 
 def ports(cell):
@@ -214,4 +281,6 @@ def ports(cell):
         return ["D", "G", "S", "B"] if MOS_ARRAYS[cell].device == "sg13_hv_nmos" else ["D", "G", "S", "B", "SUB"]
     if cell in CMIM_ARRAYS:
         return CMIM_ARRAYS[cell].ports()
+    if cell in ESD_ARRAYS:
+        return ESD_ARRAYS[cell].ports()
     raise KeyError(f"no gallery cell named {cell!r}")

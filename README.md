@@ -13,6 +13,7 @@ ihp-hdl21 7.0.0), both pinned in `requirements.txt` and `requirements-hdl21.txt`
 ```
 make signoff    # builds every layout and schematic, then runs signoff on every configuration
 make test       # the unit tests, then the same sign-off runs
+make extract    # the own extraction of the ESD cells, which Magic cannot extract
 make sizing     # the MESD width against the HBM peak current at every locked corner
 ```
 
@@ -27,6 +28,7 @@ The machine must provide the tools below. The kit is found through `PDK_ROOT` (d
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows |
 | ngspice 45, Magic, Netgen, KLayout | called by `signoff` |
 | Python 3.11 | the two virtual environments |
+| `$PYTHON_EXE` (or `python3`) with klayout and docopt | the kit's KLayout LVS deck, which the own extraction runs for its devices |
 | the ihp-sg13g2 kit | PCells, layer table and device models |
 
 Only a `signoff` run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
@@ -39,10 +41,11 @@ The repository is laid out as follows.
 | path | holds |
 |------|-------|
 | `agave_guard/kit.py` | kit paths, layer numbers read from the kit's sg13g2.lyp, the SG13_dev loader |
-| `agave_guard/layout/` | tap rings, antenna-diode strips, rppd strings, hv MOS arrays, cap_cmim arrays and the gallery writer |
+| `agave_guard/layout/` | tap rings, antenna-diode strips, rppd strings, hv MOS arrays, cap_cmim arrays, ESD diode arrays and the gallery writer |
 | `agave_guard/circuits/` | Hdl21 generators of the gallery schematics, and a strict netlist reader |
 | `agave_guard/sizing/` | gallery sizes, hand figures from the kit's model and interconnect files, and the MESD width (`make sizing`) |
 | `agave_guard/analysis/` | bench figures against hand values, HBM source figures, an ngspice runner |
+| `agave_guard/extract/` | own extraction of the cells that hold kit ESD diodes (`make extract`), and its comparison with Magic |
 | `cells/` | generated SPICE schematics, each naming its generator in its first line |
 | `benches/` | ngspice decks, with the HBM source in `benches/lib/` |
 | `signoff/` | configurations, the locked limits and the open items |

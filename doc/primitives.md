@@ -338,3 +338,167 @@ The pictures below are rendered by `make figures` from the built GDS.
 ![hvn_f4w5](hvn_f4w5.png)
 
 ![cmim_cc4](cmim_cc4.png)
+
+![esd_vdd4_x1](esd_vdd4_x1.png)
+
+## 10. ESD diode arrays
+
+### 10.1 Design
+
+An ESD array places count instances of the kit's SG13_dev esd PCell (diodevdd_4kv, diodevdd_2kv,
+diodevss_4kv or diodevss_2kv) in a row or a column inside one closed p+ substrate ring, 0.5 um wide and
+1 um clear of everything drawn (`agave_guard/layout/esd_diodes.py`). Each PCell brings its PAD terminal
+out as a Metal2 comb on the left and its second HBM terminal (VDD on a diodevdd, VSS on a diodevss) as a
+Metal2 comb on the right. Over each comb's pin a sheet is drawn on Metal3, Metal4 and Metal5, and Via2
+joins the comb to its own sheet. Via3 and Via4 fill the sheets, and TopVia1 joins them to the port's
+TopMetal1.
+
+A sheet stops where the other net's comb begins. Over the device's interior it would lie on both combs
+and add PAD to rail capacitance, which the pad budget counts in full. A first version split the interior
+between the two sheets and read 54.7 fF of metal on PAD in esd_vdd4_x1 (own extraction of that
+uncommitted layout), against 40.4 fF now. To hold the
+strap drop, the sheets reach outwards beyond the pins in 0.5 um steps (5 um on a single instance, none
+in a column or row of several).
+
+On a single instance and in a column, the TopMetal1 ports lie over the sheets and run the column's
+length. In a row of several, PAD is a TopMetal1 band over the lower half of the row and the other net a
+band over the upper half, each joined by TopVia1 to its own sheets only. The outer ring of a diodevdd is
+p+ on the substrate and is joined by Metal1 to the substrate ring at the bottom and top of the array.
+The outer ring of a diodevss is n+ in an n-well, and a Metal2 and Metal3 strip over its top edge carries
+VDD. The VSS sheets of a diodevss reach the substrate ring through Via2 and Via1.
+
+### 10.2 Parameters and ports
+
+An array is an `EsdArray` in `agave_guard/sizing/primitives.py`. Its parameters are listed below.
+
+| parameter | meaning |
+|-----------|---------|
+| device | diodevdd_4kv, diodevdd_2kv, diodevss_4kv or diodevss_2kv |
+| count | instances, repeated in the schematic (never m=) |
+| axis | x for a row, y for a column |
+| nets | the net on each terminal role, for example PAD to X for a backing diode |
+| current_a | the HBM current the straps carry (1.333 A) |
+
+The ports are labelled in the top cell on the metals below, in the kit's order VDD, PAD, VSS.
+
+| role | diodevdd | diodevss |
+|------|----------|----------|
+| PAD | TopMetal1, left sheet or lower band | TopMetal1, left sheet or lower band |
+| VDD | TopMetal1, right sheet or upper band | Metal3 strip over the top ring edge |
+| VSS | Metal1, left side of the substrate ring | TopMetal1, right sheet or upper band |
+
+### 10.3 Strap resistance
+
+The hand figure (`hand.esd_strap_resistance`) gives the resistance from each HBM port's TopMetal1 to its
+Metal2 comb. Each via level is a bank in parallel between sheets taken as equipotential, at the kit's
+typical ITF values (9 Ohm for Via2 to Via4, 2.2 Ohm for TopVia1) and with the via counts that the layout
+draws. In a row of several, the part of each sheet outside its own band adds r a^2 / (3 w h), with r
+the three sheets in parallel. The layout refuses an array whose drop at its current exceeds 0.05 V on a
+port, because four array ports lie on the PD path and 0.5 V is kept for all of its wiring.
+
+The extracted resistance (section 11) runs from the device's contacts, so it also holds the PCell's own
+Metal1 fingers, Via1 and Metal2 combs, and it is three to four times the hand figure. The kit's series
+resistance of the ESD diodes (rs over area) may already hold part of that metal, so the extracted figure
+is the conservative one. A route that meets a band of esd_vss4_x8 at one end only adds about 52.5 mOhm
+of TopMetal1, so the route above must run along the band.
+
+### 10.4 Gallery and figures
+
+The gallery holds the arrays below. The hand strap resistance and the worst drop at 1.333 A are those of
+section 10.3, and the extracted figure is the sum of both HBM nets from the own netlist.
+
+| cell | device and count | area (um2) | PAD (hand) | other (hand) | worst drop | extracted, both nets |
+|------|------------------|------------|------------|--------------|------------|----------------------|
+| esd_vdd4_x1 | diodevdd_4kv x 1 | 1248.0 | 36.9 mOhm | 36.2 mOhm | 49.1 mV | 0.258 Ohm |
+| esd_vdd4_x2 | diodevdd_4kv x 2, column | 1644.7 | 28.4 mOhm | 27.7 mOhm | 37.8 mV | 0.147 Ohm |
+| esd_vss4_x8 | diodevss_4kv x 8, row | 6021.2 | 11.4 mOhm | 10.9 mOhm | 15.3 mV | 0.045 Ohm |
+| esd_vdd2_x1 | diodevdd_2kv x 1 | 1057.0 | 36.9 mOhm | 36.2 mOhm | 49.1 mV | 0.323 Ohm |
+
+benches/prim_esd.sp reads each array's capacitance at PAD (Im(Y)/omega at 0 V and 1 MHz, VDD and VSS at
+AC ground) and its voltage at 1.333 A forward (PAD into VDD on a diodevdd, VSS out of PAD on a
+diodevss). `agave_guard/analysis/esd_figures.py` gives the hand figures from the kit's sg13g2_esd.lib and
+from the netlist that was simulated: the capacitance is cj0 times DEV_A times count plus the metal
+capacitance on PAD's nodes, and the voltage is the card's junction and series voltage at the current a
+device carries plus the current times the extracted path resistance of both nets. ngspice divides the
+ideal diode current by 1 + sqrt(I / (ikf A)), and the hand figure inverts that. Two rows a cell hold
+each error within 5 % at tt. `tests/test_esd_figures.py` compares the card figures with a direct ngspice
+run of the kit's subcircuits (within 0.1 % on all four devices, for one and three in parallel).
+
+The figures below come from `signoff run signoff/primitives.toml` on commit ESD_COMMIT, which ends in
+SIGNOFF PASS with DRC, LVS and extraction clean on all 25 cells.
+
+| cell | capacitance | by hand | voltage at 1.333 A | by hand |
+|------|-------------|---------|--------------------|---------|
+| esd_vdd4_x1 | 101.45 fF | 101.45 fF | 6.921 V | 6.921 V |
+| esd_vdd4_x2 | 194.97 fF | 194.97 fF | 3.988 V | 3.988 V |
+| esd_vss4_x8 | 927.07 fF | 927.07 fF | 1.555 V | 1.555 V |
+| esd_vdd2_x1 | 61.61 fF | 61.61 fF | 12.553 V | 12.553 V |
+
+The errors are under 0.001 %, because the hand figure uses the same card and the same extracted elements
+as the simulation. The rows therefore hold the count, the device, the extracted PAD metal and the path
+resistance of the simulated netlist, and a lost instance or a dropped capacitor moves them by far more
+than 5 %. Note that a single diodevdd_2kv takes 12.6 V at 1.333 A, so it suits only a backing position.
+
+## 11. Own extraction
+
+### 11.1 Method
+
+Magic does not extract the kit's ESD diodes, so the cells that hold them are signed off on the project's
+own netlist (`python -m agave_guard.extract CELL`, run by `make extract`, written to
+build/extract/CELL.spice and named by `extracted` in signoff/primitives.toml). Its parts are listed below.
+
+| part | source |
+|------|--------|
+| devices | the kit's KLayout LVS deck (run_lvs.py) in extraction-only mode, each device matched to its Recog.esd outline |
+| nets | klayout.db connectivity of diffusion, poly, Cont, Metal1 to TopMetal2 and every via, named by the port labels |
+| capacitance | area, overlap, perimeter fringe, sidewall and side-overlap rules of the kit's ihp-sg13g2-extract.tech, read at run time |
+| resistance | a mesh of every HBM net on 0.25 um cells, reduced to its port and device terminals |
+
+Junctions (diffusion to well or substrate, well to substrate) belong to the device models and are not
+counted. The resistance mesh (`agave_guard/extract/resistance.py`) rasterises each layer at 0.05 um,
+links the metal pieces of neighbouring cells by their shared edge, adds each via by its covered area at
+the ITF's typical resistance, and reduces the sparse conductance matrix onto the terminals with an LU
+factorisation. A device terminal is the set of its contacts, taken as one node. Each net's capacitance
+is lumped at its port node. The netlist holds the devices as kit subcircuit calls in the order VDD,
+PAD, VSS, one node for each device terminal, and the resistors between them and the port.
+
+A single Metal2 strap of 10 x 100 um reads 0.8778 Ohm against 0.8791 Ohm by squares and the ITF's
+0.088 Ohm/sq, and via arrays of 1, 4 and 9 vias read R_via / n within 0.5 %
+(`tests/test_extract_resistance.py`). Design-review finding 21 gives 1.03 Ohm for the same strap, which
+is Magic's high corner (0.103 Ohm/sq), not the typical ITF value.
+
+### 11.2 Comparison with Magic
+
+Magic, run with the kit's tech file on the same GDS, extracts the cells' metal. The own figures are held
+against it net by net within 10 % in `tests/test_extract.py`. The table gives the figures of the final
+layout, from `python -m agave_guard.extract CELL --compare` (own and Magic, in fF).
+
+| cell | PAD total | PAD to substrate | PAD to VDD | VDD total | VDD to substrate |
+|------|-----------|------------------|------------|-----------|------------------|
+| esd_vdd4_x1 | 40.44 / 39.15 | 18.33 / 17.08 | 22.11 / 22.07 | 47.35 / 41.75 | 25.24 / 19.69 |
+| esd_vdd4_x2 | 72.95 / 70.38 | 28.19 / 25.71 | 44.76 / 44.67 | 87.07 / 76.65 | 42.31 / 31.98 |
+| esd_vss4_x8 | 399.55 / 391.09 | 365.67 / 357.23 | 33.88 / 33.86 | 173.67 / 172.23 | 139.79 / 138.37 |
+| esd_vdd2_x1 | 31.11 / 30.29 | 16.10 / 15.29 | 15.01 / 15.00 | 37.65 / 32.99 | 22.64 / 17.99 |
+
+PAD agrees within 10 % on every cell and every coupling. The VSS net is the substrate in these cells,
+so PAD to VSS is PAD to substrate. The largest net of rppd_x4, which Magic extracts whole, agrees within
+0.1 %. The VDD to substrate figure of the three diodevdd cells reads 26 to 32 % over Magic's, and it
+stays in the tests as a listed miss. Under a diodevdd's VDD metal lie VDD's own NWell and Activ, and
+where VDD metal already shields them Magic takes their share of the edge fringe off VDD a second time.
+The own extraction takes it off once. With Magic's accounting switched on
+(`capacitance.extract(..., double_shield=True)`) the bare PCell agrees within 1 % on every net. The own
+figure is the higher one, which is the safe side for the pad rows.
+
+The row arrangement of esd_vss4_x8 carries 400 fF of metal on PAD, where eight bare PCells hold about
+170 fF by Magic, because each TopMetal1 band crosses the other net's sheets. A pad-side array is therefore drawn as a
+column, and the row suits a backing position behind a resistor.
+
+### 11.3 Known limits
+
+Magic 8.3.629 makes the fringe from a lower edge up to the metal above it about 1600 times too large
+after `extract no all` followed by `extract do capacitance` and `extract do coupling`. The runner keeps
+Magic's default options and only adds `extract no resistance`. The mesh bridges a gap of under 0.1 um,
+which no metal space rule allows, and a case of 0.06 um stays in the tests as a listed miss. The own
+capacitance has no corner fringe and uses the low-voltage diffusion coefficients, which differ from the
+high-voltage ones by under 1 %. The writer handles the ESD diodes and the poly resistors, and it refuses
+a cell that holds any other device.
