@@ -6,13 +6,12 @@ import re
 from functools import lru_cache
 
 from agave_guard import kit
+from agave_guard.extract import coefficients
 from agave_guard.sizing import primitives
 
 # Metal1 over a diode's own diffusion is on the diode's net and adds only its
-# edge fringe; Metal1 joining strips across field adds area capacitance.
-# Coefficients from the kit's ihp-sg13g2-extract.tech
-METAL1_EDGE_AF_UM            = 44.749   # sideoverlap allm1 over alldifflvnonfet
-METAL1_OVER_FIELD_AF_UM2     = 35.015   # defaultareacap allm1
+# edge fringe; Metal1 joining strips across field adds area capacitance. Both
+# coefficients are read from the kit's ihp-sg13g2-extract.tech.
 METAL1_INSET_UM              = 0.125    # strip edge to its contact Metal1
 METAL1_MIN_AREA_UM2          = 0.09     # layout grows a lone small strip's Metal1 for M1.d
 
@@ -164,7 +163,10 @@ def metal1_capacitance(w, l, count=1, gap=0.5):
         plate_w = plate_l = METAL1_MIN_AREA_UM2 ** 0.5
     edge = 2 * (plate_w + plate_l)
     over_field = (count - 1) * (gap + 2 * METAL1_INSET_UM) * plate_w
-    return 1e-18 * (METAL1_EDGE_AF_UM * edge + METAL1_OVER_FIELD_AF_UM2 * over_field)
+    rules = coefficients.read()
+    edge_af_um = rules.side_overlap("Metal1", "Activ")
+    field_af_um2 = rules.area("Metal1")
+    return 1e-18 * (edge_af_um * edge + field_af_um2 * over_field)
 
 
 def strip_capacitance(device, w, l, count=1, gap=0.5):

@@ -424,8 +424,9 @@ ideal diode current by 1 + sqrt(I / (ikf A)), and the hand figure inverts that. 
 each error within 5 % at tt. `tests/test_esd_figures.py` compares the card figures with a direct ngspice
 run of the kit's subcircuits (within 0.1 % on all four devices, for one and three in parallel).
 
-The figures below come from `signoff run signoff/primitives.toml` on commit ESD_COMMIT, which ends in
-SIGNOFF PASS with DRC, LVS and extraction clean on all 25 cells.
+The figures below come from `signoff run signoff/primitives.toml` on commit a7402db, in the CI run of
+that commit on a clean clone, which ends in SIGNOFF PASS with DRC, LVS and extraction clean on all 25
+cells.
 
 | cell | capacitance | by hand | voltage at 1.333 A | by hand |
 |------|-------------|---------|--------------------|---------|
