@@ -10,7 +10,7 @@ import klayout.db as db
 import pytest
 
 from agave_guard.extract import capacitance, coefficients, compare, devices, magic, netlist, nets, probe
-from agave_guard.extract.resistance import ExtractionError
+from agave_guard.extract import ExtractionError
 from agave_guard.layout import draw
 
 ROOT  = Path(__file__).resolve().parents[1]

@@ -10,7 +10,7 @@ import pytest
 
 from agave_guard import kit
 from agave_guard.extract import resistance
-from agave_guard.extract.resistance import ExtractionError
+from agave_guard.extract import ExtractionError
 from agave_guard.sizing import hand
 
 CORNER_SQUARES = 0.559     # a square corner of a bend, by conformal mapping

@@ -9,7 +9,7 @@ import klayout.db as db
 import numpy as np
 
 from agave_guard.extract import coefficients
-from agave_guard.extract.resistance import ExtractionError
+from agave_guard.extract import ExtractionError
 
 AF          = 1e-18
 TWO_OVER_PI = 2.0 / math.pi

@@ -7,7 +7,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from agave_guard import kit
-from agave_guard.extract.resistance import ExtractionError
+from agave_guard.extract import ExtractionError
 
 # Magic type aliases of the extract tech and the kit layers they stand for.
 # The high-voltage diffusion rules differ from the low-voltage ones by under

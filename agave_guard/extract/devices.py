@@ -11,7 +11,7 @@ from pathlib import Path
 import klayout.db as db
 
 from agave_guard import kit
-from agave_guard.extract.resistance import ExtractionError
+from agave_guard.extract import ExtractionError
 
 TIMEOUT_S = 600
 

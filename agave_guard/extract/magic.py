@@ -12,7 +12,7 @@ import klayout.db as db
 
 from agave_guard import kit
 from agave_guard.extract.capacitance import BODY, Capacitance
-from agave_guard.extract.resistance import ExtractionError
+from agave_guard.extract import ExtractionError
 
 TIMEOUT_S = 600
 DONE      = "AGAVE-MAGIC-DONE"

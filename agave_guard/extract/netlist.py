@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from agave_guard.extract import capacitance, devices, nets, resistance
-from agave_guard.extract.resistance import ExtractionError
+from agave_guard.extract import ExtractionError
 
 GROUND    = "0"
 SUBSTRATE = "* substrate:"

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from agave_guard import kit
-from agave_guard.extract.resistance import ExtractionError
+from agave_guard.extract import ExtractionError
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 VIAS = (

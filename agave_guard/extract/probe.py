@@ -8,7 +8,7 @@ import klayout.db as db
 
 from agave_guard import kit
 from agave_guard.layout import draw
-from agave_guard.extract.resistance import ExtractionError
+from agave_guard.extract import ExtractionError
 
 ROLES = ("VDD", "PAD", "VSS")
 

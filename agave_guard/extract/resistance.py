@@ -13,6 +13,7 @@ from scipy.sparse import csgraph
 from scipy.sparse.linalg import splu
 
 from agave_guard import kit
+from agave_guard.extract import ExtractionError
 from agave_guard.sizing import hand, primitives
 
 # Each grid cell's metal is split into its connected pieces on a 0.05 um pixel
@@ -31,10 +32,6 @@ PIXEL_UM = PIXEL_DBU * DBU_UM
 
 STACKED_VIAS = ("Via1", "Via2", "Via3", "Via4")
 TOP_VIAS     = {"TopVia1": "TV1_a", "TopVia2": "TV2_a"}
-
-
-class ExtractionError(ValueError):
-    pass
 
 
 # -----------------------------------------------------------------------------

@@ -397,7 +397,7 @@ the three sheets in parallel. The layout refuses an array whose drop at its curr
 port, because four array ports lie on the PD path and 0.5 V is kept for all of its wiring.
 
 The extracted resistance (section 11) runs from the device's contacts, so it also holds the PCell's own
-Metal1 fingers, Via1 and Metal2 combs, and it is three to four times the hand figure. The kit's series
+Metal1 fingers, Via1 and Metal2 combs, and it is 1.7 to 5.5 times the hand figure. The kit's series
 resistance of the ESD diodes (rs over area) may already hold part of that metal, so the extracted figure
 is the conservative one. A route that meets a band of esd_vss4_x8 at one end only adds about 52.5 mOhm
 of TopMetal1, so the route above must run along the band.
