@@ -18,10 +18,7 @@ def _region(layout, top, name):
 
 
 def _fresh(name="probe"):
-    layout = db.Layout()
-    layout.dbu = draw.DBU
-    layout.technology_name = "sg13g2"
-    return layout, layout.create_cell(name)
+    return draw.new_layout(name)
 
 
 # -----------------------------------------------------------------------------

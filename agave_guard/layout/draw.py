@@ -30,6 +30,14 @@ def box(x1, y1, x2, y2):
     return db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
 
 
+def new_layout(name=None):
+    """An empty layout in the kit's units, with a top cell when a name is given."""
+    layout = db.Layout()
+    layout.dbu = DBU
+    layout.technology_name = "sg13g2"
+    return (layout, layout.create_cell(name)) if name else layout
+
+
 class Canvas:
     """A cell being drawn, with kit layers looked up by name."""
 

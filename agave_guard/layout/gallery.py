@@ -7,15 +7,13 @@ from pathlib import Path
 
 import klayout.db as db
 
-from agave_guard.layout import cmim_array, diode_strips, esd_diodes, mos_array, rppd_string
+from agave_guard.layout import cmim_array, diode_strips, draw, esd_diodes, mos_array, rppd_string
 from agave_guard.sizing import primitives
 
 
 def build_cell(name):
     """A fresh layout holding one gallery cell as its top cell."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
+    layout = draw.new_layout()
     if name in primitives.DIODE_STRIPS:
         top = diode_strips.build(layout, name, primitives.DIODE_STRIPS[name])
     elif name in primitives.RPPD_STRINGS:
