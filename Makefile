@@ -10,9 +10,13 @@ PY_HDL21     := $(VENV_HDL21)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PYTHONPATH := $(CURDIR)
 
-CONFIGS      := signoff/primitives.toml
+CONFIGS      := signoff/primitives.toml signoff/pad_guard.toml signoff/io_guard.toml
 
-.PHONY: setup netlists gds extract figures sizing signoff test clean
+# pad cell versions, clamp-bound runs and planted cases outside CI (doc/study_pad.md)
+STUDY_PAD    := probe strips_thesis strips_300f
+STUDY_IO     := probe strips_thesis strips_300f
+
+.PHONY: setup netlists gds extract figures sizing signoff study dn2 test clean
 
 # ---- environments -----------------------------------------------------------
 
@@ -32,6 +36,8 @@ setup: $(VENV)/.done $(VENV_HDL21)/.done
 
 netlists: $(VENV_HDL21)/.done
 	$(PY_HDL21) -m agave_guard.circuits.gallery --out cells
+	$(PY_HDL21) -m agave_guard.circuits.pad_guard --out cells
+	$(PY_HDL21) -m agave_guard.circuits.dn2_probe --out cells
 
 gds: $(VENV)/.done
 	$(PY) -m agave_guard.layout.gallery --out build/gds
@@ -51,13 +57,34 @@ figures: gds
 
 # ---- sizing -----------------------------------------------------------------
 
-sizing: $(VENV)/.done
+sizing: gds extract
 	$(PY) -m agave_guard.sizing.clamp
+	$(PY) -m agave_guard.sizing.pad
+	$(PY) -m agave_guard.sizing.pad --version strips_300f
 
 # ---- sign-off and tests -----------------------------------------------------
 
 signoff: gds netlists extract
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+# D_N2 settled by LVS: the isolated diodevss probe, for a scratch configuration
+# as doc/study_pad.md describes
+dn2: $(VENV)/.done netlists
+	$(PY) -m agave_guard.layout.esd_isolated --out build/gds
+
+# Each run's verdict goes to build/study/verdicts.txt. A recorded version may
+# end in SIGNOFF FAIL (exit 1); an unreadable configuration (exit 2) stops the
+# target. The planted cases and the clamp-bound runs print their figures.
+study: gds netlists extract
+	@mkdir -p build/study; : > build/study/verdicts.txt
+	@set -e; for variant in $(STUDY_PAD); do \
+	    signoff run signoff/pad_guard.toml -D variant=$$variant > build/study/pad_guard-$$variant.txt || [ $$? -eq 1 ]; \
+	    tail -n 1 build/study/pad_guard-$$variant.txt | tee -a build/study/verdicts.txt; done
+	@set -e; for variant in $(STUDY_IO); do \
+	    signoff run signoff/io_guard.toml -D variant=$$variant > build/study/io_guard-$$variant.txt || [ $$? -eq 1 ]; \
+	    tail -n 1 build/study/io_guard-$$variant.txt | tee -a build/study/verdicts.txt; done
+	$(PY) -m agave_guard.analysis.pad_planted > build/study/planted.txt; cat build/study/planted.txt
+	$(PY) -m agave_guard.analysis.clamp_bound > build/study/clamp_bound.txt; cat build/study/clamp_bound.txt
 
 test: setup gds netlists extract
 	$(PY) -m pytest -q tests

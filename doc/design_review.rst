@@ -48,7 +48,10 @@ figure or a check would read wrong, and low where only the schedule is at risk.
      - high
      - The rows stay printed with the best figure and three attempts, the third on the kit's ESD diodes.
      - The gallery run of commit 3a1960b prints the 60 x 1.9 um dpantenna at 1782.5 V for 1.33 A, checked by hand in
-       tests/test_forward.py. The pad-peak rows are not built yet (part io_guard).
+       tests/test_forward.py. Two recorded attempts of io_guard on antenna strips, at the thesis's
+       60 x 1.9 um and as minimum-width strips inside 300 fF, read 697.6 V to 728.0 V over the four modes
+       under `make study` (doc/study_pad.md, section 4), and their rows stay pending under each variant.
+       The chosen version is on the kit's ESD diodes (row R2.3).
    * - 4
      - Three planted faults have nothing to flip, because their rows fail already or the chosen trigger
        has no capacitor.
@@ -158,8 +161,10 @@ project's own configuration.
      - The ESD-diode version is sized at schematic level against the pad peak, capacitance and leakage
        rows, with the MESD width, before any pad_guard layout.
      - Probe: diodevdd_4kv and diodevss_4kv take 6.58 V and 4.94 V at 1.333 A with 61 fF and 66 fF,
-       where antenna strips near 300 fF take 548 V or more. Not built yet (part pad_guard, rule in its
-       pending row).
+       where antenna strips near 300 fF take 548 V or more. agave_guard/sizing/pad.py chose the ESD-diode
+       version at schematic level (doc/study_pad.md, section 2), and its schematic meets every binding
+       pad row at the five locked corners in signoff/pad_guard.toml and signoff/io_guard.toml, run in CI.
+       The pad_guard layout is not built yet (its rows stay pending).
    * - R2.4
      - The plan prefers a trigger with a capacitor and caps MESD near 2.1 mm so that planted faults are
        caught, which can select a leakier trigger and forbids the width that buys pad-peak margin.
@@ -178,9 +183,8 @@ relies on either figure.
 4. Third review
 ===============
 
-The third review added findings 17 to 21 on the pad cell's budget. The rows below are those whose part
-is built. Rows 17, 18 and 20 belong to the pad cell's devices and the clamp bound, which are not built
-yet (part pad_guard, rules in its pending row).
+The third review added findings 17 to 21 on the pad cell's budget. Rows 17, 18 and 20 were covered at
+schematic level when the pad cell's devices and the clamp bound were chosen (doc/study_pad.md).
 
 .. list-table::
    :header-rows: 1
@@ -191,6 +195,28 @@ yet (part pad_guard, rules in its pending row).
      - Severity
      - Fix
      - Covered by
+   * - 17
+     - The pad capacitance left out the ESD cells' metal and the pad above VDD, so two 4kv cells a side
+       read 266 fF on junctions and 355 fF with metal at ss_hot with the pad at 3.3 V.
+     - high
+     - The front is chosen on the junction sweep at every corner plus the gallery ESD cells' extracted
+       PAD metal and a route estimate. The front is one 4kv and one 2kv on the P side and one isolated
+       4kv on the N side.
+     - agave_guard/sizing/pad.py (`make sizing` in CI) gives a budget of 298.5 fF at ss_hot, pad 3.3 V,
+       and a run with the extracted gallery cells in front reads 289.9 fF against the 289.9 fF sum
+       (tests/test_pad_sizing.py). The probe's front reads 431.9 fF by the same budget. The margin is
+       1.5 fF, so the pad_guard layout must keep its front metal at or under the gallery cells'.
+   * - 18
+     - The clamp was chosen against 6.5 V, while PS leaves it about 4.5 V, so a trigger whose onset lies
+       between 4.5 and 6.5 V passes rail_clamp and fails io_guard.
+     - high
+     - sizing derives the clamp bound from the PS and ND diode sums at ss and both temperatures with
+       0.5 V kept for wiring, and sizes MESD against it with its leakage.
+     - agave_guard/sizing/pad.py: the bound is 2.594 V at -40 C and 2.808 V at 125 C, met by 4450 um of
+       MESD (0.464 uA at ff_hot). The io_guard schematic reads PS 9.453 V with the gate at the drain, and
+       10.185 V and 11.006 V with the gate held 0.88 V and 1.82 V under it (agave_guard/analysis/clamp_bound.py,
+       doc/study_pad.md, section 5). Selecting the trigger on these benches is not built yet (part
+       clamp_triggers).
    * - 19
      - signoff's pex asks the project's own netlist for at least half of Magic's wiring capacitance, and
        PAD holds a small share of it, so a netlist without any PAD capacitance passes.
@@ -202,6 +228,15 @@ yet (part pad_guard, rules in its pending row).
        finding: a netlist with no PAD capacitance and 18 fF in all passed pex on the bare PCell, where
        Magic finds 33.95 fF. The VDD to substrate figure of the diodevdd cells reads 26 to 32 % over
        Magic's and is a listed miss (doc/primitives.md, section 11.2).
+   * - 20
+     - No D_N2 option was both LVS-clean and simulated on kit models.
+     - high
+     - A diodevss_4kv over nBuLay is extracted by the kit's deck as idiodevss_4kv, and
+       benches/lib/idiodevss.lib models it from the kit's diodevss junction and isolbox cards.
+     - One signoff DRC and LVS run of the probe (agave_guard/layout/esd_isolated.py, `make dn2`) in a
+       scratch configuration was clean and matched, with the pin order checked by a swapped copy that
+       failed (doc/study_pad.md, section 3). tests/test_idiodevss.py holds the model's forward voltage
+       and capacitance to the plain diodevss_4kv within 1 %. The probe is not in CI.
    * - 21
      - The pad peak could be signed off on a netlist without wiring resistance, where one 10 by 100 um
        Metal2 strap takes the whole PS margin.

@@ -17,7 +17,7 @@ ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 BUILD = ROOT / "build" / "extract" / "tests"
 
-ESD_CELLS = ("esd_vdd4_x1", "esd_vdd4_x2", "esd_vss4_x8", "esd_vdd2_x1")
+ESD_CELLS = ("esd_vdd4_x1", "esd_vdd4_x2", "esd_vss4_x8", "esd_vdd2_x1", "esd_vss4_x1")
 DOUBLE_SHIELD = ("Magic takes the substrate fringe of VDD's Metal1 and Metal2 edges off twice where VDD's "
                  "own NWell and Activ lie under VDD's own metal; the own extraction takes it off once")
 

@@ -19,6 +19,8 @@ KIT_DEVICES = {
     "diodevdd_2kv": (3, ()),
     "diodevss_4kv": (3, ()),
     "diodevss_2kv": (3, ()),
+    # the kit's LVS deck extracts a diodevss over nBuLay as this; benches/lib/idiodevss.lib models it
+    "idiodevss_4kv": (3, ()),
 }
 
 # longest first, so that meg and mil are not read as milli
@@ -141,7 +143,8 @@ def header(line, where):
     return words[1], tuple(words[2:])
 
 
-def instance(line, where):
+def instance(line, where, known=None):
+    devices = {**KIT_DEVICES, **(known or {})}
     words = tokens(line)
     positional = [word for word in words if "=" not in word]
     assignments = [word for word in words if "=" in word]
@@ -154,9 +157,9 @@ def instance(line, where):
     for token in [name, *nets, device]:
         check_name(token, where)
 
-    if device not in KIT_DEVICES:
+    if device not in devices:
         raise NetlistError(f"{where}: {device!r} is not a known kit device")
-    terminals, parameters = KIT_DEVICES[device]
+    terminals, parameters = devices[device]
     if len(nets) != terminals:
         raise NetlistError(f"{where}: {device} takes {terminals} nets, got {len(nets)}")
 
@@ -188,8 +191,8 @@ def instance(line, where):
 # Reading
 # -----------------------------------------------------------------------------
 
-def parse(text, source="<text>"):
-    """The one subcircuit held in a netlist text."""
+def parse(text, source="<text>", known=None):
+    """The one subcircuit held in a netlist text; known adds (terminals, parameters) of own cells."""
     name = None
     ports = ()
     instances = []
@@ -212,7 +215,7 @@ def parse(text, source="<text>"):
                 raise NetlistError(f"{where}: .ends {closing[0]} closes {name}")
             state = "after"
         elif state == "inside" and keyword[0] == "x":
-            instances.append(instance(line, where))
+            instances.append(instance(line, where, known))
         elif keyword == ".end" and state == "after":
             state = "end"
         else:
@@ -229,6 +232,19 @@ def parse(text, source="<text>"):
     if len(set(names)) != len(names):
         raise NetlistError(f"{source}: repeated instance name in {name}")
     return Subcircuit(name, ports, tuple(instances))
+
+
+def parse_all(text, source="<text>"):
+    """Every subcircuit of a netlist text by name; each may use those before it."""
+    blocks = re.findall(r"^\.subckt\b.*?^\.ends\b[^\n]*\n", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not blocks:
+        raise NetlistError(f"{source}: no .subckt")
+    known, circuits = {}, {}
+    for block in blocks:
+        circuit = parse(block, source=source, known=known)
+        known[circuit.name] = (len(circuit.ports), ())
+        circuits[circuit.name] = circuit
+    return circuits
 
 
 def read(path):

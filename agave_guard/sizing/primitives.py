@@ -255,12 +255,14 @@ CMIM_ARRAYS = {
     "cmim_side4": CmimArray(10.0, 10.0, ("AABB", "AABB", "AABB", "AABB")),
 }
 
-# one and two 4kv cells as the pad diodes, eight as a backing diode, and the 2kv
+# one and two 4kv cells as the pad diodes, eight as a backing diode, the 2kv,
+# and the N-side pad diode
 ESD_ARRAYS = {
     "esd_vdd4_x1":  EsdArray("diodevdd_4kv", 1),
     "esd_vdd4_x2":  EsdArray("diodevdd_4kv", 2, "y"),
     "esd_vss4_x8":  EsdArray("diodevss_4kv", 8, "x"),
     "esd_vdd2_x1":  EsdArray("diodevdd_2kv", 1),
+    "esd_vss4_x1":  EsdArray("diodevss_4kv", 1),
 }
 
 # forward-voltage probe: the largest thesis pad diode at the HBM peak current

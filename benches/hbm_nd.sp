@@ -1,0 +1,33 @@
+io_guard HBM ND mode: -2 kV into PAD, VDD grounded, VSS on 1 TOhm, unpowered
+* =============================================================================
+* hbm_nd.sp : -2 kV HBM into PAD, VDD grounded
+* =============================================================================
+
+.include benches/lib/hbm_source.sp
+
+.param vzap  = -2k
+.param trise = 2.5n
+
+* zap into PAD, ammeter on the pad alone
+Xzap        zap      0      hbm_source vzap={vzap} trise={trise}
+Vpad        zap      pad    dc 0
+Vvdd        vdd      0      dc 0
+Rvss        vss      0      1T
+Xdut        pad vdd vss     io_guard
+Xhbm_short  hbm_isc         hbm_short vzap={vzap} trise={trise}
+
+.control
+set num_threads=1
+tran 20p 100n
+
+* peaks against the grounded rail
+let v_pad_peak_v  = vecmax(abs(v(pad) - v(vdd)))
+let v_rail_peak_v = vecmax(abs(v(vdd) - v(vss)))
+let i_pad_peak_a  = vecmax(abs(i(vpad)))
+print v_pad_peak_v
+print v_rail_peak_v
+print i_pad_peak_a
+
+source benches/lib/hbm_short_figures.sp
+.endc
+.end

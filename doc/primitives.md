@@ -413,6 +413,7 @@ section 10.3, and the extracted figure is the sum of both HBM nets from the own 
 | esd_vdd4_x2 | diodevdd_4kv x 2, column | 1644.7 | 28.4 mOhm | 27.7 mOhm | 37.8 mV | 0.147 Ohm |
 | esd_vss4_x8 | diodevss_4kv x 8, row | 6021.2 | 11.4 mOhm | 10.9 mOhm | 15.3 mV | 0.045 Ohm |
 | esd_vdd2_x1 | diodevdd_2kv x 1 | 1057.0 | 36.9 mOhm | 36.2 mOhm | 49.1 mV | 0.323 Ohm |
+| esd_vss4_x1 | diodevss_4kv x 1 | 1286.8 | 36.3 mOhm | 35.8 mOhm | 48.4 mV | 0.257 Ohm |
 
 benches/prim_esd.sp reads each array's capacitance at PAD (Im(Y)/omega at 0 V and 1 MHz, VDD and VSS at
 AC ground) and its voltage at 1.333 A forward (PAD into VDD on a diodevdd, VSS out of PAD on a
@@ -426,7 +427,8 @@ run of the kit's subcircuits (within 0.1 % on all four devices, for one and thre
 
 The figures below come from `signoff run signoff/primitives.toml` on commit a7402db, in the CI run of
 that commit on a clean clone, which ends in SIGNOFF PASS with DRC, LVS and extraction clean on all 25
-cells.
+cells. The row of esd_vss4_x1, the N-side pad diode's stand-in for the pad cell's metal budget
+(doc/study_pad.md), comes from the run of the commit that added it, with 26 cells clean.
 
 | cell | capacitance | by hand | voltage at 1.333 A | by hand |
 |------|-------------|---------|--------------------|---------|
@@ -434,6 +436,7 @@ cells.
 | esd_vdd4_x2 | 194.97 fF | 194.97 fF | 3.988 V | 3.988 V |
 | esd_vss4_x8 | 927.07 fF | 927.07 fF | 1.555 V | 1.555 V |
 | esd_vdd2_x1 | 61.61 fF | 61.61 fF | 12.553 V | 12.553 V |
+| esd_vss4_x1 | 104.15 fF | 104.15 fF | 5.278 V | 5.278 V |
 
 The errors are under 0.001 %, because the hand figure uses the same card and the same extracted elements
 as the simulation. The rows therefore hold the count, the device, the extracted PAD metal and the path
@@ -480,6 +483,7 @@ layout, from `python -m agave_guard.extract CELL --compare` (own and Magic, in f
 | esd_vdd4_x2 | 72.95 / 70.38 | 28.19 / 25.71 | 44.76 / 44.67 | 87.07 / 76.65 | 42.31 / 31.98 |
 | esd_vss4_x8 | 399.55 / 391.09 | 365.67 / 357.23 | 33.88 / 33.86 | 173.67 / 172.23 | 139.79 / 138.37 |
 | esd_vdd2_x1 | 31.11 / 30.29 | 16.10 / 15.29 | 15.01 / 15.00 | 37.65 / 32.99 | 22.64 / 17.99 |
+| esd_vss4_x1 | 38.21 / 36.98 | 34.22 / 33.00 | 3.98 / 3.98 | 21.43 / 21.25 | 17.45 / 17.27 |
 
 PAD agrees within 10 % on every cell and every coupling. The VSS net is the substrate in these cells,
 so PAD to VSS is PAD to substrate. The largest net of rppd_x4, which Magic extracts whole, agrees within
