@@ -3,6 +3,7 @@
 # =============================================================================
 
 import math
+from pathlib import Path
 
 import klayout.db as db
 
@@ -36,6 +37,16 @@ def new_layout(name=None):
     layout.dbu = DBU
     layout.technology_name = "sg13g2"
     return (layout, layout.create_cell(name)) if name else layout
+
+
+def write_gds(layout, path):
+    """Write a layout with its PCell variants as plain cells, so that other tools read the file alone."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(str(path), options)
+    return path
 
 
 class Canvas:

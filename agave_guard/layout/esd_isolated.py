@@ -149,12 +149,7 @@ def isolbox_size():
 def write(folder):
     layout = draw.new_layout()
     build(layout)
-    path = Path(folder) / f"{CELL}.gds"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    layout.write(str(path), options)
-    return path
+    return draw.write_gds(layout, Path(folder) / f"{CELL}.gds")
 
 
 def main():

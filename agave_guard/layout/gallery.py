@@ -5,8 +5,6 @@
 import argparse
 from pathlib import Path
 
-import klayout.db as db
-
 from agave_guard.layout import cmim_array, diode_strips, draw, esd_diodes, mos_array, rppd_string
 from agave_guard.sizing import primitives
 
@@ -30,15 +28,8 @@ def build_cell(name):
 
 
 def write(name, folder):
-    layout, top = build_cell(name)
-    path = Path(folder) / f"{name}.gds"
-    path.parent.mkdir(parents=True, exist_ok=True)
-
-    # PCell variants are written as plain cells, so that other tools read the file alone
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    layout.write(str(path), options)
-    return path
+    layout, _ = build_cell(name)
+    return draw.write_gds(layout, Path(folder) / f"{name}.gds")
 
 
 def main():
