@@ -72,16 +72,16 @@ signoff: gds netlists extract
 dn2: $(VENV)/.done netlists
 	$(PY) -m agave_guard.layout.esd_isolated --out build/gds
 
-# Each run's verdict goes to build/study/verdicts.txt. A recorded version may
-# end in SIGNOFF FAIL (exit 1); an unreadable configuration (exit 2) stops the
-# target. The planted cases and the clamp-bound runs print their figures.
+# Each run's verdict goes to build/study/verdicts.txt. Every recorded version
+# ends in SIGNOFF OPEN with its misses in signoff/pending, so any failure stops
+# the target. The planted cases and the clamp-bound runs print their figures.
 study: gds netlists extract
 	@mkdir -p build/study; : > build/study/verdicts.txt
 	@set -e; for variant in $(STUDY_PAD); do \
-	    signoff run signoff/pad_guard.toml -D variant=$$variant > build/study/pad_guard-$$variant.txt || [ $$? -eq 1 ]; \
+	    signoff run signoff/pad_guard.toml -D variant=$$variant > build/study/pad_guard-$$variant.txt ; \
 	    tail -n 1 build/study/pad_guard-$$variant.txt | tee -a build/study/verdicts.txt; done
 	@set -e; for variant in $(STUDY_IO); do \
-	    signoff run signoff/io_guard.toml -D variant=$$variant > build/study/io_guard-$$variant.txt || [ $$? -eq 1 ]; \
+	    signoff run signoff/io_guard.toml -D variant=$$variant > build/study/io_guard-$$variant.txt ; \
 	    tail -n 1 build/study/io_guard-$$variant.txt | tee -a build/study/verdicts.txt; done
 	$(PY) -m agave_guard.analysis.pad_planted > build/study/planted.txt; cat build/study/planted.txt
 	$(PY) -m agave_guard.analysis.clamp_bound > build/study/clamp_bound.txt; cat build/study/clamp_bound.txt

@@ -32,7 +32,7 @@ Every instance is repeated, and no own subcircuit carries m=.
 
 `make sizing` runs `python -m agave_guard.sizing.pad`, which simulates each budget term on the kit's
 models and prints the hand budget that set each size. The figures of this section are its output on
-the tree of this report's commit.
+commit 9e8e2b9, and the same figures stand in the CI log of commit a6b0614.
 
 - Forward drops. Each diode group is forced to 1.333 A on its own at -40 and 125 C. The sum of the front
   and backing groups is the diode part of each pad mode.
@@ -131,8 +131,9 @@ needed.
 ## 4. Versions against the pad rows
 
 Each version is a schematic-only variant of `signoff/pad_guard.toml` and `signoff/io_guard.toml`. The
-chosen version runs in CI, the others under `make study`. All use the chosen MESD of 4450 um with its
-gate on its drain. The table gives each row's worst figure over the five locked corners, with its corner.
+chosen version runs in `make test`, the others in `make study`, and CI runs both. All use the chosen MESD
+of 4450 um with its gate on its drain. The table gives each row's worst figure over the five locked
+corners, with its corner, from the signoff runs of `make test` and `make study` on commit 9e8e2b9.
 
 | row | limit | esd (chosen) | probe | strips_thesis | strips_300f |
 |-----|-------|--------------|-------|---------------|-------------|
@@ -160,11 +161,11 @@ its anode on Y, since its isolated p-well only adds a junction on Y.
 
 ## 5. Clamp bound by run
 
-`python -m agave_guard.analysis.clamp_bound` runs PS and ND of the chosen cell at ss_hot with MESD's gate
-tied to its drain (gate0) and held under it by one or two diode-connected hv pMOS of 1000 um each with a
-10 kOhm rppd pull-down (gate1, gate2, `cells/io_guard_esd_gate1.spice` and `_gate2`). The drop is read
-between VDD and the gate at the pad's peak. Narrower pMOS diodes did not follow the zap (20 um gave 3.3 V
-for a one-diode hold).
+`python -m agave_guard.analysis.clamp_bound` (in `make study`, commit 9e8e2b9) runs PS and ND of the
+chosen cell at ss_hot with MESD's gate tied to its drain (gate0) and held under it by one or two
+diode-connected hv pMOS of 1000 um each with a 10 kOhm rppd pull-down (gate1, gate2,
+`cells/io_guard_esd_gate1.spice` and `_gate2`). The drop is read between VDD and the gate at the pad's
+peak. Narrower pMOS diodes did not follow the zap (20 um gave 3.3 V for a one-diode hold).
 
 | gate drive | gate drop at the peak | PS | ND | rail |
 |------------|-----------------------|----|----|------|
@@ -178,10 +179,11 @@ therefore deliver the full rail to MESD's gate during the zap.
 
 ## 6. Planted cases
 
-`python -m agave_guard.analysis.pad_planted` applies each planted case in tests/cases/faults/ to a copy
-of `cells/io_guard_esd.spice` and runs the pad benches at the five corners. The transient stops at 20 ns,
-because the tails of the planted copies stall in the kit's breakdown cards. The chosen copy reads the
-same figures as the 100 ns signoff run to the last digit printed.
+`python -m agave_guard.analysis.pad_planted` (in `make study`, commit 9e8e2b9) applies each planted case
+in tests/cases/faults/ to a copy of `cells/io_guard_esd.spice` and runs the pad benches at the five
+corners. The transient stops at 20 ns, because the tails of the planted copies stall in the kit's
+breakdown cards. The chosen copy reads the same figures as the 100 ns signoff run to the last digit
+printed.
 
 | case | PS | PD | NS | ND | MESD at 1.333 A |
 |------|----|----|----|----|-----------------|
@@ -211,7 +213,8 @@ Each kind of figure that signoff does not re-simulate is held by a test against 
 ## 8. Open items
 
 The layouts of pad_guard and io_guard are not drawn, so every row stays pending under `pad_guard-esd`
-and `io_guard-esd` with its schematic figure. The capacitance budget has 1.5 fF of margin with the
+and `io_guard-esd` with its schematic figure. The D_N2 probe ran once through signoff in a scratch
+configuration and is not in CI. The capacitance budget has 1.5 fF of margin with the
 gallery cells' metal. The NS transient on a floating VDD is fragile with the isolbox junctions: the
 configurations set gmin to 1e-13 S, which runs every corner of the chosen and probe versions, and the
 gate-hold and half-MESD copies still stall in NS. The gate-hold versions are therefore run outside
