@@ -54,6 +54,7 @@ figures: gds
 	$(PY) -m agave_guard.layout.render build/gds/hvn_f4w5.gds doc/hvn_f4w5.png
 	$(PY) -m agave_guard.layout.render build/gds/cmim_cc4.gds doc/cmim_cc4.png
 	$(PY) -m agave_guard.layout.render build/gds/esd_vdd4_x1.gds doc/esd_vdd4_x1.png
+	$(PY) -m agave_guard.analysis.admittance --plot doc/admittance_r.png > /dev/null
 
 # ---- sizing -----------------------------------------------------------------
 
@@ -74,7 +75,8 @@ dn2: $(VENV)/.done netlists
 
 # Each run's verdict goes to build/study/verdicts.txt. Every recorded version
 # ends in SIGNOFF OPEN with its misses in signoff/pending, so any failure stops
-# the target. The planted cases and the clamp-bound runs print their figures.
+# the target. The planted cases, the clamp-bound runs and the admittance study
+# print their figures, and a failed run stops the target before its print.
 study: gds netlists extract
 	@mkdir -p build/study; : > build/study/verdicts.txt
 	@set -e; for variant in $(STUDY_PAD); do \
@@ -83,8 +85,10 @@ study: gds netlists extract
 	@set -e; for variant in $(STUDY_IO); do \
 	    signoff run signoff/io_guard.toml -D variant=$$variant > build/study/io_guard-$$variant.txt ; \
 	    tail -n 1 build/study/io_guard-$$variant.txt | tee -a build/study/verdicts.txt; done
-	$(PY) -m agave_guard.analysis.pad_planted > build/study/planted.txt; cat build/study/planted.txt
-	$(PY) -m agave_guard.analysis.clamp_bound > build/study/clamp_bound.txt; cat build/study/clamp_bound.txt
+	$(PY) -m agave_guard.analysis.pad_planted > build/study/planted.txt && cat build/study/planted.txt
+	$(PY) -m agave_guard.analysis.clamp_bound > build/study/clamp_bound.txt && cat build/study/clamp_bound.txt
+	$(PY) -m agave_guard.analysis.admittance --folder build/study/admittance --plot build/study/admittance_r.png \
+	    > build/study/admittance.txt && cat build/study/admittance.txt
 
 test: setup gds netlists extract
 	$(PY) -m pytest -q tests

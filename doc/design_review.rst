@@ -30,7 +30,9 @@ figure or a check would read wrong, and low where only the schedule is at risk.
      - A locked row holds the pad capacitance at 1 MHz too, and sizing gives the junction figure by hand.
        The gallery already compares every strip at 1 MHz with cj0 A + cjsw P plus its Metal1 edge by hand.
      - Gallery: the cap rows of signoff/primitives.toml. The pad rows are not built yet (part
-       pad_guard).
+       pad_guard). The admittance study runs the thesis's strips on ideal capacitors and on the kit's
+       models, where omega Rs Cj is 8 to 22 at 10 to 20 GHz and a 60 um dual diode reads 2.6 fF at
+       10 GHz against 207.7 fF at 1 MHz (doc/study_admittance.md, section 3.2).
    * - 2
      - A switch that ramps its conductance to 1 S gives a 12 ps current edge, which hides a late gate
        and reads 5.3 V where a 2 ns edge gives 7.8 V.
@@ -92,7 +94,13 @@ figure or a check would read wrong, and low where only the schedule is at risk.
        cannot see it.
      - medium
      - The three-way comparison also runs with unequal capacitances in both orders.
-     - Not built yet (part agave_guard/analysis/admittance.py, the admittance study).
+     - agave_guard/analysis/admittance.py (`make study` in CI) runs equations (2.2) and (2.3) as closed
+       forms, through lcapy and through ngspice .ac on ideal elements at 10, 14 and 20 GHz over R from 0
+       to 1 kOhm with 100 fF a diode and with 100 and 300 fF in both orders. The three ways agree within
+       1e-10 % at 180 points, and the swapped network reads 82.80 fF against 75.87 fF at 14 GHz and
+       150 Ohm. tests/test_admittance.py holds the finding's figures, the limits R = 0 and R to infinity
+       in both orders, and a deck built with swapped diodes, which fails the comparison
+       (doc/study_admittance.md, section 2).
    * - 10
      - The first corner plan paired ss with wcs and ff with bcs, so neither the longest RC at fast MOS
        nor the shortest RC at slow MOS was run.

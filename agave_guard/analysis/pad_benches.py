@@ -164,8 +164,8 @@ def run_bench(bench, netlist, corner, folder=None, includes=()):
 # Through loss
 # -----------------------------------------------------------------------------
 
-def loss_from_y11_db(g_s, b_s, z0=50.0):
-    """-20 log10 |S21| of a shunt admittance g + jb between two z0 ports."""
+def shunt_s(g_s, b_s, z0=50.0):
+    """2 x 2 S matrix of a shunt admittance g + jb between two z0 ports."""
     for name, value in (("g_s", g_s), ("b_s", b_s), ("z0", z0)):
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ValueError(f"{name} is not a finite number: {value!r}")
@@ -178,7 +178,12 @@ def loss_from_y11_db(g_s, b_s, z0=50.0):
     frequency = skrf.Frequency(10, 10, 1, unit="GHz")
     abcd = np.array([[[1, 0], [complex(g_s, b_s), 1]]], dtype=complex)
     network = skrf.Network(frequency=frequency, s=skrf.network.a2s(abcd, z0), z0=z0)
-    return float(-20 * np.log10(abs(network.s[0, 1, 0])))
+    return network.s[0]
+
+
+def loss_from_y11_db(g_s, b_s, z0=50.0):
+    """-20 log10 |S21| of a shunt admittance g + jb between two z0 ports."""
+    return float(-20 * np.log10(abs(shunt_s(g_s, b_s, z0)[1, 0])))
 
 
 # -----------------------------------------------------------------------------

@@ -15,7 +15,8 @@ make signoff    # builds every layout and schematic, then runs signoff on every 
 make test       # the unit tests, then the same sign-off runs
 make extract    # the own extraction of the ESD cells, which Magic cannot extract
 make sizing     # the MESD width, and the pad cell's diodes, resistors and clamp bound
-make study      # the pad cell's recorded versions, the clamp-bound runs and the planted cases
+make study      # the pad cell's recorded versions, the clamp-bound runs, the planted cases and
+                #   the admittance study (doc/study_admittance.md)
 make dn2        # the isolated diodevss probe that settled D_N2 by LVS (doc/study_pad.md)
 ```
 
@@ -46,12 +47,12 @@ The repository is laid out as follows.
 | `agave_guard/layout/` | tap rings, antenna-diode strips, rppd strings, hv MOS arrays, cap_cmim arrays, ESD diode arrays and the gallery writer |
 | `agave_guard/circuits/` | Hdl21 generators of the gallery, pad_guard and io_guard schematics, and a strict netlist reader |
 | `agave_guard/sizing/` | gallery sizes, hand figures from the kit's model and interconnect files, the MESD width and the pad cell (`make sizing`) |
-| `agave_guard/analysis/` | bench figures against hand values, HBM source figures, the pad bench runner, the clamp-bound runs, an ngspice runner |
+| `agave_guard/analysis/` | bench figures against hand values, HBM source figures, the pad bench runner, the clamp-bound runs, the admittance study of equations (2.2) and (2.3), an ngspice runner |
 | `agave_guard/extract/` | own extraction of the cells that hold kit ESD diodes (`make extract`), and its comparison with Magic |
 | `cells/` | generated SPICE schematics, each naming its generator in its first line |
 | `benches/` | ngspice decks, with the HBM source and the model of the isolated diodevss in `benches/lib/` |
 | `signoff/` | configurations, the locked limits and the open items |
-| `doc/` | the gallery datasheet, the clamp sizing and pad cell reports, the design review table |
+| `doc/` | the gallery datasheet, the clamp sizing, pad cell and admittance reports, the design review table |
 | `tests/` | pytest, with own inputs in `tests/cases/` |
 
 `pad_guard` and `io_guard` are built at schematic level (doc/study_pad.md), and their layouts are
