@@ -1,5 +1,5 @@
 # =============================================================================
-# test_admittance.py : equations (2.2) and (2.3) three ways, and the thesis cells
+# test_admittance.py : the admittance study's equations and thesis cells
 # =============================================================================
 
 import math
@@ -99,6 +99,12 @@ def test_zero_resistance_is_a_wire():
 @pytest.mark.parametrize("equation", sorted(admittance.SIDES))
 def test_lcapy_identity_is_exact(equation):
     assert admittance.lcapy_identity(equation) == 0
+
+
+def test_lcapy_identity_sees_a_swapped_closed_form(monkeypatch):
+    formula = admittance.rd_formula
+    monkeypatch.setattr(admittance, "rd_formula", lambda front, back, r, omega: formula(back, front, r, omega))
+    assert admittance.lcapy_identity("2.2") != 0
 
 
 @pytest.mark.parametrize("front, back", [(100.0, 300.0), (300.0, 100.0), (100.0, 100.0)])

@@ -6,7 +6,6 @@ import argparse
 import cmath
 import math
 import sys
-import tempfile
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -20,20 +19,20 @@ from agave_guard.analysis import pad_benches, spice
 from agave_guard.analysis.gallery_figures import FigureError, read_figures
 from agave_guard.sizing import hand, pad
 
-# three-way study of equations (2.2) and (2.3)
+# three-way study grid
 FREQUENCIES_GHZ = (10, 14, 20)
 R_SWEEP         = (0.0, 25.0, 50.0, 100.0, 150.0, 200.0, 300.0, 500.0, 700.0, 1000.0)   # Ohm
 PAIRS_FF        = ((100.0, 100.0), (100.0, 300.0), (300.0, 100.0))   # (front, back)
 AGREEMENT       = 1e-3      # relative, between any two of the three ways
 PLOT_POINTS     = 201
 
-# the two sides of the cell with the thesis's names: front, back, resistor
+# front, back and resistor of each side
 SIDES = {
     "2.2": ("C_DP1", "C_DN1", "R_P"),
     "2.3": ("C_DN2", "C_DP2", "R_N"),
 }
 
-# thesis cells: diodes 1.9 um long, table 2.4's frequency for each width
+# thesis cells and their table 2.4 frequencies
 THESIS_L_UM      = 1.9
 THESIS_WIDTHS    = {20.0: 20e9, 40.0: 14e9, 60.0: 10e9}
 THESIS_RESISTORS = (100.0, 200.0)
@@ -46,7 +45,7 @@ KIT_TEMP         = 27.0     # the antenna cards' tnom
 P_DIODE = "dpantenna"
 N_DIODE = "dantenna"
 
-# thesis, table 2.4, measured after de-embedding: (S11 dB, S21 dB)
+# thesis table 2.4, S11 and S21 in dB
 THESIS_MEASURED = {
     ("dual", 20.0):  (-14.1, -2.9), ("rc100", 20.0): (-17.4, -2.0), ("rc200", 20.0): (-18.6, -1.6),
     ("dual", 40.0):  (-11.0, -4.3), ("rc100", 40.0): (-13.8, -2.5), ("rc200", 40.0): (-15.2, -1.9),
@@ -70,12 +69,17 @@ def _check_values(c_front, c_back, r, hertz):
         raise ValueError(f"frequency must be positive: {hertz}")
 
 
+def rd_formula(c_front, c_back, r, omega):
+    """The thesis's closed form, on numbers or on sympy symbols."""
+    w2r2 = omega ** 2 * r ** 2
+    total = c_front + c_back
+    return (w2r2 * c_back * c_front * total + c_front) / (w2r2 * total ** 2 + 1)
+
+
 def rd_capacitance(c_front, c_back, r, hertz):
     """Im(Y)/omega of a front capacitor backed by a capacitor and R to the rail, in farads."""
     _check_values(c_front, c_back, r, hertz)
-    w2r2 = (2 * math.pi * hertz * r) ** 2
-    total = c_front + c_back
-    return (w2r2 * c_back * c_front * total + c_front) / (w2r2 * total ** 2 + 1)
+    return rd_formula(c_front, c_back, r, 2 * math.pi * hertz)
 
 
 def rd_conductance(c_front, c_back, r, hertz):
@@ -184,8 +188,7 @@ def lcapy_identity(equation):
     symbols = _symbols(network)
     front, back, resistor = (symbols[name] for name in SIDES[equation])
     admittance = _on_axis(lcapy_admittance(network), network)
-    w2r2 = OMEGA ** 2 * resistor ** 2
-    closed = (w2r2 * back * front * (front + back) + front) / (w2r2 * (front + back) ** 2 + 1)
+    closed = rd_formula(front, back, resistor, OMEGA)
     return sympy.simplify(sympy.im(sympy.expand_complex(admittance)) / OMEGA - closed)
 
 
@@ -224,27 +227,39 @@ def _element_lines(network, index):
     return lines
 
 
+def _ac_control(count, frequencies, measures):
+    """Control lines: one .ac point a frequency, and every figure of every drive printed."""
+    lines = [".control", "set num_threads=1", "set numdgt=12"]
+    for hertz in frequencies:
+        lines.append(f"ac lin 1 {hertz:g} {hertz:g}")
+        for index in range(count):
+            for figure, expression in measures(index, hertz):
+                lines += [f"let {figure} = {expression}", f"print {figure}"]
+        lines.append("destroy all")
+    return lines + [".endc", ".end", ""]
+
+
+def _capacitance_figures(index, hertz):
+    return [(f"c_n{index}_{_figure_tag(hertz)}_ff", f"-imag(i(vdrive{index})) / (2 * pi * {hertz:g}) * 1e15")]
+
+
+def _admittance_figures(index, hertz):
+    tag = f"n{index}_{_figure_tag(hertz)}"
+    return [(f"g_{tag}_ms", f"-real(i(vdrive{index})) * 1e3"), (f"b_{tag}_ms", f"-imag(i(vdrive{index})) * 1e3")]
+
+
 def ideal_deck(networks, frequencies):
     """One .ac deck holding every network, each driven from its own source."""
     lines = ["admittance study: resistor-diode networks on ideal elements"]
     for index, network in enumerate(networks):
         lines.append(f"* {network.name}")
         lines += _element_lines(network, index)
-    lines += [".control", "set num_threads=1", "set numdgt=12"]
-    for hertz in frequencies:
-        lines.append(f"ac lin 1 {hertz:g} {hertz:g}")
-        for index in range(len(networks)):
-            figure = f"c_n{index}_{_figure_tag(hertz)}_ff"
-            lines += [f"let {figure} = -imag(i(vdrive{index})) / (2 * pi * {hertz:g}) * 1e15",
-                      f"print {figure}"]
-        lines.append("destroy all")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(lines + _ac_control(len(networks), frequencies, _capacitance_figures))
 
 
 def read_ideal(text, networks, frequencies):
     """{(network name, hertz): farads} from an ideal deck's output; every figure must be there."""
-    names = {f"c_n{index}_{_figure_tag(hertz)}_ff": (network.name, hertz)
+    names = {_capacitance_figures(index, hertz)[0][0]: (network.name, hertz)
              for index, network in enumerate(networks) for hertz in frequencies}
     figures = read_figures(text, list(names))
     return {key: figures[figure] * 1e-15 for figure, key in names.items()}
@@ -392,26 +407,13 @@ def thesis_deck(cells, kit_model, frequencies):
                 lines.append(f"C{name}_{index} {nodes} {junction(device, cell.width):.12g}")
         for name, node_a, node_b in cell.resistors():
             lines.append(f"{name}_{index} {_node(node_a, index)} {_node(node_b, index)} {cell.r:g}")
-    lines += [".control", "set num_threads=1", "set numdgt=12"]
-    for hertz in frequencies:
-        lines.append(f"ac lin 1 {hertz:g} {hertz:g}")
-        for index in range(len(cells)):
-            tag = f"n{index}_{_figure_tag(hertz)}"
-            lines += [f"let g_{tag}_ms = -real(i(vdrive{index})) * 1e3",
-                      f"let b_{tag}_ms = -imag(i(vdrive{index})) * 1e3",
-                      f"print g_{tag}_ms", f"print b_{tag}_ms"]
-        lines.append("destroy all")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(lines + _ac_control(len(cells), frequencies, _admittance_figures))
 
 
 def read_thesis(text, cells, frequencies):
     """{(cell name, hertz): Y in siemens} from a thesis deck's output."""
-    names = {}
-    for index, cell in enumerate(cells):
-        for hertz in frequencies:
-            tag = f"n{index}_{_figure_tag(hertz)}"
-            names[(cell.name, hertz)] = (f"g_{tag}_ms", f"b_{tag}_ms")
+    names = {(cell.name, hertz): [figure for figure, _ in _admittance_figures(index, hertz)]
+             for index, cell in enumerate(cells) for hertz in frequencies}
     figures = read_figures(text, [name for pair in names.values() for name in pair])
     return {key: complex(figures[g], figures[b]) * 1e-3 for key, (g, b) in names.items()}
 
@@ -590,22 +592,15 @@ def _study(folder, plot_path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the thesis's pad admittance three ways, and the thesis cells")
     parser.add_argument("--plot", help="PNG of figure 2.12 redrawn")
-    parser.add_argument("--folder", help="run folder (default: a temporary one)")
+    parser.add_argument("--folder", default="build/admittance", help="run folder")
     args = parser.parse_args(argv)
 
     try:
-        if args.folder:
-            rows, words = _study(args.folder, args.plot)
-        else:
-            with tempfile.TemporaryDirectory() as folder:
-                rows, words = _study(folder, args.plot)
+        rows, words = _study(args.folder, args.plot)
     except (ValueError, FigureError, kit.KitError, spice.SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in rows:
-        print(f"{name} = {value:.6g}")
-    for line in words:
-        print(line)
+    print("\n".join([f"{name} = {value:.6g}" for name, value in rows] + words))
     return 0
 
 
