@@ -12,11 +12,16 @@ export PYTHONPATH := $(CURDIR)
 
 CONFIGS      := signoff/primitives.toml signoff/pad_guard.toml signoff/io_guard.toml
 
+# clamp trigger candidates at schematic level: the chosen one and the reference
+# in make test, the others in make study (doc/study_triggers.md)
+TRIGGERS_TEST  := rc_hold rc_inverter
+TRIGGERS_STUDY := diode_trigger positive_feedback double_detector
+
 # pad cell versions, clamp-bound runs and planted cases outside CI (doc/study_pad.md)
 STUDY_PAD    := probe strips_thesis strips_300f
 STUDY_IO     := probe strips_thesis strips_300f
 
-.PHONY: setup netlists gds extract figures sizing signoff study dn2 test clean
+.PHONY: setup netlists gds extract figures sizing signoff study skewed dn2 test clean
 
 # ---- environments -----------------------------------------------------------
 
@@ -38,6 +43,7 @@ netlists: $(VENV_HDL21)/.done
 	$(PY_HDL21) -m agave_guard.circuits.gallery --out cells
 	$(PY_HDL21) -m agave_guard.circuits.pad_guard --out cells
 	$(PY_HDL21) -m agave_guard.circuits.dn2_probe --out cells
+	$(PY_HDL21) -m agave_guard.circuits.rail_clamp --out cells
 
 gds: $(VENV)/.done
 	$(PY) -m agave_guard.layout.gallery --out build/gds
@@ -62,11 +68,14 @@ sizing: gds extract
 	$(PY) -m agave_guard.sizing.clamp
 	$(PY) -m agave_guard.sizing.pad
 	$(PY) -m agave_guard.sizing.pad --version strips_300f
+	$(PY) -m agave_guard.sizing.triggers
+	$(PY) -m agave_guard.sizing.level_triggers
 
 # ---- sign-off and tests -----------------------------------------------------
 
 signoff: gds netlists extract
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@set -e; for variant in $(TRIGGERS_TEST); do signoff run signoff/clamp_triggers.toml -D variant=$$variant; done
 
 # D_N2 settled by LVS: the isolated diodevss probe, for a scratch configuration
 # as doc/study_pad.md describes
@@ -89,10 +98,20 @@ study: gds netlists extract
 	$(PY) -m agave_guard.analysis.clamp_bound > build/study/clamp_bound.txt && cat build/study/clamp_bound.txt
 	$(PY) -m agave_guard.analysis.admittance --folder build/study/admittance --plot build/study/admittance_r.png \
 	    > build/study/admittance.txt && cat build/study/admittance.txt
+	@set -e; for variant in $(TRIGGERS_TEST) $(TRIGGERS_STUDY); do \
+	    signoff run signoff/clamp_triggers.toml -D variant=$$variant > build/study/clamp_triggers-$$variant.txt ; \
+	    tail -n 1 build/study/clamp_triggers-$$variant.txt | tee -a build/study/verdicts.txt; done
+	$(PY) -m agave_guard.analysis.triggers --folder build/study/triggers > build/study/triggers.txt \
+	    && cat build/study/triggers.txt
+
+# the sf and fs crossings of the power-on and leakage benches, once, outside CI
+skewed: study
+	$(PY) -m agave_guard.analysis.triggers --skewed --folder build/skewed > build/skewed.txt && cat build/skewed.txt
 
 test: setup gds netlists extract
 	$(PY) -m pytest -q tests
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@set -e; for variant in $(TRIGGERS_TEST); do signoff run signoff/clamp_triggers.toml -D variant=$$variant; done
 
 clean:
 	rm -rf build

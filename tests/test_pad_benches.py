@@ -211,8 +211,13 @@ def test_deck_takes_vdd_and_paths_from_the_root():
 
 
 def test_missing_kit_section_fails():
-    with pytest.raises(kit.KitError, match="dio_sf"):
-        pad_benches.header(pad_benches.Corner("sf", "sf", 27, 3.3), PAD_CELL)
+    with pytest.raises(kit.KitError, match="mos_zz"):
+        pad_benches.header(pad_benches.Corner("zz", "zz", 27, 3.3), PAD_CELL)
+
+
+def test_skewed_corner_takes_typical_diodes():
+    text = pad_benches.header(pad_benches.Corner("sf", "sf", 27, 3.3), PAD_CELL)
+    assert "mos_sf" in text and "dio_tt" in text and "dio_sf" not in text
 
 
 def test_missing_netlist_fails(tmp_path):

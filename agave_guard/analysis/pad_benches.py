@@ -34,6 +34,19 @@ FIGURES = {
     "hbm_nd":   HBM_FIGURES,
 }
 
+# the rail clamp's decks, run the same way on a rail_clamp netlist
+RAIL_FIGURES = {
+    "hbm_rail":      ("v_peak_v", "v_reverse_v", "i_peak_a", "i_short_a", "t_rise_ns"),
+    "hbm_rail_fast": ("v_peak_v", "i_peak_a", "i_short_a", "t_rise_ns"),
+    "power_on_fast": ("droop_pct", "i_peak_ma"),
+    "power_on_slow": ("i_peak_ua",),
+    "release":       ("i_after_ua", "v_low_v", "v_peak_v"),
+    "leak_clamp":    ("i_low_ua", "i_high_ua", "i_vdd_ua"),
+}
+
+# the kit's diode corners are tt, ss and ff; the skewed MOS corners take typical diodes
+DIODE_CORNER = {"sf": "tt", "fs": "tt"}
+
 _INCLUDE = re.compile(r"^(\s*(?:\.include|\.inc|source)\s+)(\S+)(.*)$", re.IGNORECASE)
 
 
@@ -104,7 +117,7 @@ def header(corner, netlist, includes=()):
     sections = [("cornerMOShv.lib", f"mos_{corner.process}"),
                 ("cornerRES.lib",   f"res_{corner.res}"),
                 ("cornerCAP.lib",   f"cap_{corner.cap}"),
-                ("cornerDIO.lib",   f"dio_{corner.process}")]
+                ("cornerDIO.lib",   f"dio_{DIODE_CORNER.get(corner.process, corner.process)}")]
     diodes = ""
     for name, section in sections:
         path, text = kit_section(name, section)
@@ -142,8 +155,8 @@ def _from_root(line):
 def deck_text(bench, corner, netlist, includes=()):
     """The bench deck with the corner's header after its title line."""
     path = BENCHES / f"{bench}.sp"
-    if bench not in FIGURES:
-        raise ValueError(f"unknown pad bench {bench!r}; known: {', '.join(FIGURES)}")
+    if bench not in FIGURES and bench not in RAIL_FIGURES:
+        raise ValueError(f"unknown bench {bench!r}; known: {', '.join([*FIGURES, *RAIL_FIGURES])}")
     if not path.is_file():
         raise FileNotFoundError(f"bench deck missing: {path}")
     title, _, body = path.read_text().partition("\n")
@@ -157,7 +170,7 @@ def run_bench(bench, netlist, corner, folder=None, includes=()):
     folder = Path(folder) if folder else BUILD / bench / corner.name
     output = spice.run(deck_text(bench, corner, netlist, includes), folder, name=f"{bench}.sp")
     (Path(folder) / f"{bench}.log").write_text(output)
-    return read_figures(output, FIGURES[bench])
+    return read_figures(output, {**FIGURES, **RAIL_FIGURES}[bench])
 
 
 # -----------------------------------------------------------------------------
@@ -192,7 +205,7 @@ def loss_from_y11_db(g_s, b_s, z0=50.0):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run one pad bench on a cell netlist at a corner")
-    parser.add_argument("bench", choices=sorted(FIGURES))
+    parser.add_argument("bench", choices=sorted([*FIGURES, *RAIL_FIGURES]))
     parser.add_argument("netlist", help="cell netlist holding the bench's cell")
     parser.add_argument("--limits", default="signoff/pad_guard.limits.toml", help="file with the corners")
     parser.add_argument("--corner", default="tt")

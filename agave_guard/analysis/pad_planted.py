@@ -29,18 +29,21 @@ PLANTED = {"pad_quarter": MODES, "mesd_half": ("hbm_ps", "hbm_nd")}
 STOP    = "20n"
 
 
-def patched(case, folder):
-    """A copy of the chosen io_guard with one planted case applied."""
-    patch = CASES / f"{case}.patch"
-    if not patch.is_file():
+def apply_patch(patch, out):
+    """Write the patched copy of the file a planted case names to out."""
+    if not Path(patch).is_file():
         raise FileNotFoundError(f"planted case missing: {patch}")
-    out = Path(folder) / f"io_guard_esd_{case}.spice"
-    out.parent.mkdir(parents=True, exist_ok=True)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
     result = subprocess.run(["patch", "-s", "-p1", "-o", str(out), "-i", str(patch)], cwd=ROOT,
                             capture_output=True, text=True)
     if result.returncode != 0:
-        raise RuntimeError(f"{patch.name} does not apply: {result.stdout}{result.stderr}")
-    return out
+        raise RuntimeError(f"{Path(patch).name} does not apply: {result.stdout}{result.stderr}")
+    return Path(out)
+
+
+def patched(case, folder):
+    """A copy of the chosen io_guard with one planted case applied."""
+    return apply_patch(CASES / f"{case}.patch", Path(folder) / f"io_guard_esd_{case}.spice")
 
 
 def peak(netlist, bench, corner, folder):

@@ -14,13 +14,16 @@ ihp-hdl21 7.0.0), both pinned in `requirements.txt` and `requirements-hdl21.txt`
 make signoff    # builds every layout and schematic, then runs signoff on every configuration
 make test       # the unit tests, then the same sign-off runs
 make extract    # the own extraction of the ESD cells, which Magic cannot extract
-make sizing     # the MESD width, and the pad cell's diodes, resistors and clamp bound
-make study      # the pad cell's recorded versions, the clamp-bound runs, the planted cases and
-                #   the admittance study (doc/study_admittance.md)
+make sizing     # the MESD width, the pad cell's diodes, resistors and clamp bound, the diode-string
+                #   window and the RC triggers' time constants
+make study      # the pad cell's recorded versions, the clamp-bound runs, the planted cases, the
+                #   admittance study (doc/study_admittance.md) and the trigger study
+                #   (doc/study_triggers.md)
+make skewed     # the trigger study again with the sf and fs crossings, once, outside CI
 make dn2        # the isolated diodevss probe that settled D_N2 by LVS (doc/study_pad.md)
 ```
 
-CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
+CI runs `.ci/run`, which calls `make test`, `make sizing` and `make study` and prints `signoff/pending`.
 
 ## 2. Tools the project needs
 
@@ -45,15 +48,17 @@ The repository is laid out as follows.
 |------|-------|
 | `agave_guard/kit.py` | kit paths, layer numbers read from the kit's sg13g2.lyp, the SG13_dev loader |
 | `agave_guard/layout/` | tap rings, antenna-diode strips, rppd strings, hv MOS arrays, cap_cmim arrays, ESD diode arrays and the gallery writer |
-| `agave_guard/circuits/` | Hdl21 generators of the gallery, pad_guard and io_guard schematics, and a strict netlist reader |
-| `agave_guard/sizing/` | gallery sizes, hand figures from the kit's model and interconnect files, the MESD width and the pad cell (`make sizing`) |
-| `agave_guard/analysis/` | bench figures against hand values, HBM source figures, the pad bench runner, the clamp-bound runs, the admittance study of equations (2.2) and (2.3), an ngspice runner |
+| `agave_guard/circuits/` | Hdl21 generators of the gallery, pad_guard, io_guard and the five rail_clamp candidates, and a strict netlist reader |
+| `agave_guard/sizing/` | gallery sizes, hand figures from the kit's model and interconnect files, the MESD width, the pad cell, the diode-string window and the trigger sizes (`make sizing`) |
+| `agave_guard/analysis/` | bench figures against hand values, HBM source figures, the pad bench runner, the clamp-bound runs, the admittance study of equations (2.2) and (2.3), the trigger comparison, an ngspice runner |
 | `agave_guard/extract/` | own extraction of the cells that hold kit ESD diodes (`make extract`), and its comparison with Magic |
 | `cells/` | generated SPICE schematics, each naming its generator in its first line |
-| `benches/` | ngspice decks, with the HBM source and the model of the isolated diodevss in `benches/lib/` |
+| `benches/` | ngspice decks of the pad, rail and gallery rows, with the HBM source and the model of the isolated diodevss in `benches/lib/` |
 | `signoff/` | configurations, the locked limits and the open items |
-| `doc/` | the gallery datasheet, the clamp sizing, pad cell and admittance reports, the design review table |
+| `doc/` | the gallery datasheet, the clamp sizing, pad cell, admittance and trigger reports, the design review table |
 | `tests/` | pytest, with own inputs in `tests/cases/` |
 
 `pad_guard` and `io_guard` are built at schematic level (doc/study_pad.md), and their layouts are
-not drawn yet. `rail_clamp` is not built yet. `signoff/pending` lists what is open.
+not drawn yet. The rail clamp's five trigger candidates are built at schematic level and compared in
+`signoff/clamp_triggers.toml` (doc/study_triggers.md). The chosen one, rc_hold, is not laid out yet.
+`signoff/pending` lists what is open.
