@@ -60,8 +60,10 @@ figure or a check would read wrong, and low where only the schedule is at risk.
      - medium
      - Each fault names the item it must flip and the condition for a catch. A fault that cannot flip
        yet is written as a case and listed in signoff/pending.
-     - Not built yet (parts rail_clamp, pad_guard and the ring check). The four fault rows stand in
-       signoff/pending.
+     - The chosen trigger, rc_hold, has a detector capacitor that sets its onset. A patched copy with it
+       ten times larger reads 76.6 % droop at ff_hot, so the fault flips its row at schematic level
+       (doc/study_triggers.md, section 5). The [[fault]] entries come with the rail_clamp, pad_guard and
+       ring-check parts, and their rows stand in signoff/pending.
    * - 5
      - The half-width clamp fault fails the rail peak only while MESD stays under about 2.1 mm.
      - medium
@@ -76,13 +78,20 @@ figure or a check would read wrong, and low where only the schedule is at risk.
      - high
      - sizing computes the window before any bench, and the selection rule falls back to the trigger
        that misses the fewest rows by the least.
-     - Not built yet (part agave_guard/sizing/triggers.py).
+     - agave_guard/sizing/triggers.py (`make sizing` in CI) runs strings of 1 to 10 stages of pnpMPA and
+       of hv MOS diodes. The fewest stages inside the 0.536 uA share, five nMOS diodes of 5 / 1 um, turn
+       on at 8.66 V at -40 C, 6.07 V over the clamp bound, so the window is empty. The rule's fallback is
+       `choose` in agave_guard/analysis/triggers.py, held by tests/test_clamp_triggers.py. It was not
+       needed, since rc_hold meets every binding row (doc/study_triggers.md, sections 2 and 4).
    * - 7
      - A positive-feedback trigger that latches on a powered rail passes every other bench.
      - high
      - A locked release row holds the clamp current 10 us after a zap on a powered rail, and the
        leakage bench settles from both trigger states.
-     - Not built yet (benches release and leak_clamp, part rail_clamp).
+     - benches/release.sp and benches/leak_clamp.sp run every candidate in signoff/clamp_triggers.toml.
+       The positive feedback with its five-diode string lets go (0.500 uA at 10 us at ff_hot), and so do
+       the other four. A prototype of rc_hold with a stronger last stage oscillated after the powered
+       zap (55 mA at 10 us), which the release row would have caught (doc/study_triggers.md, section 1.1).
    * - 8
      - Pad currents at PAD = 0 V and 3.6 V have opposite signs, and ngspice does not scale the dantenna
        reverse current with area, so 17 instances exceed 50 nA.
@@ -151,8 +160,10 @@ project's own configuration.
      - high
      - Every bench that feeds a binding row runs once at every crossing outside CI, and each failing
        crossing becomes a corner.
-     - Not built yet (part corner_sweep, rule in its pending row). Not simulated, since no trigger
-       exists yet.
+     - `make skewed`, once outside CI, runs the power-on and leakage benches of every trigger at sf and
+       fs, passives at bcs and wcs, -40 and 125 C and 3.6 V. rc_hold reads at most 0.90 % droop and
+       0.268 uA, and the RC inverter 75.6 % (doc/study_triggers.md, section 7). The rail peak and release
+       at the skewed corners, and the full sweep, are not built yet (part corner_sweep).
    * - R2.2
      - A p+ in n-well string diode is a vertical PNP with its collector on VSS, so the string leaks far
        more than a two-terminal diode model shows.
@@ -161,7 +172,9 @@ project's own configuration.
        MOS diodes.
      - Probe: seven 10 x 10 um stages draw 300 uA at 3.6 V and 125 C as pnpMPA against 2.5 uA as
        dpantenna, while four hv nMOS diodes of 1/2 um draw 0.43 uA and reach 8 uA at 6.08 V at -40 C.
-       Not built yet (part clamp_triggers, rule in its pending row).
+       agave_guard/sizing/triggers.py runs strings of pnpMPA with the collector on VSS: no count up to
+       ten stays under 0.536 uA (at least 253 uA), so the level triggers take nMOS diodes
+       (doc/study_triggers.md, section 2).
    * - R2.3
      - The pad cell is laid out on antenna diodes that cannot meet the 10 V pad peak at any size, and the
        kit's ESD diodes, which come near, are tried last.
@@ -180,8 +193,9 @@ project's own configuration.
      - Trigger and width are chosen from the specification rows alone, and a planted fault that the
        chosen design does not catch is listed in signoff/pending with its reason.
      - Probe: at ss and 125 C MESD holds 1.333 A at 4.33 V with 2 mm and 3.38 V with 3 mm, and at 3 mm the
-       half width holds 5.27 V, so the fault cannot flip. Not built yet (part rail_clamp, rule in its
-       pending row).
+       half width holds 5.27 V, so the fault cannot flip. The trigger was chosen by the rule of
+       doc/study_triggers.md, section 4, from the rows alone. On rc_hold at 4450 um the half-width copy
+       reads 4.20 V at ss_hot and does not flip rail_peak_hbm, and brief:fault_clamp_half lists it.
 
 The probes also disagree with the first review in two places. Finding 6 gives 3.9 uA for six 10 x 10 um
 dpantenna at 3.6 V and 125 C, and the probe reads 12.9 uA at tt. Finding 6 also says that the kit does not
@@ -223,8 +237,10 @@ schematic level when the pad cell's devices and the clamp bound were chosen (doc
      - agave_guard/sizing/pad.py: the bound is 2.594 V at -40 C and 2.808 V at 125 C, met by 4450 um of
        MESD (0.464 uA at ff_hot). The io_guard schematic reads PS 9.453 V with the gate at the drain, and
        10.185 V and 11.006 V with the gate held 0.88 V and 1.82 V under it (agave_guard/analysis/clamp_bound.py,
-       doc/study_pad.md, section 5). Selecting the trigger on these benches is not built yet (part
-       clamp_triggers).
+       doc/study_pad.md, section 5). agave_guard/analysis/triggers.py runs PS and ND with each trigger
+       at the five corners, and the choice takes them as binding rows. rc_hold reads PS 9.55 V and ND
+       9.48 V at ss_hot with its gate 0.10 V under the rail, and the level triggers 13.2 to 15.0 V
+       (doc/study_triggers.md, section 3).
    * - 19
      - signoff's pex asks the project's own netlist for at least half of Magic's wiring capacitance, and
        PAD holds a small share of it, so a netlist without any PAD capacitance passes.
@@ -257,3 +273,62 @@ schematic level when the pad cell's devices and the clamp bound were chosen (doc
        typical ITF sheet gives 0.88 Ohm for the finding's strap, and its 1.03 Ohm is Magic's high
        corner. The extracted path of one diodevdd_4kv array is 0.258 Ohm, most of it in the PCell's own
        metal, so the pad budget must take it (part pad_guard).
+
+5. Review of the rail clamp triggers
+====================================
+
+The change that added the reverse diode D_REV to the rail clamp and chose rc_hold was reviewed once by a
+reader who had only the specification and the change, and who ran the project's benches and own decks
+on copies of the clamp at the locked corners and at 45 to 90 crossings of the plan's ranges. The rows
+below give what it found, and doc/study_triggers.md, section 6, the figures after the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A one-shot of 0.9 us let MESD go while the HBM source still held charge, so the rail climbed to
+       8.31 V at fs, -40 C, bcs, and the 1 us HBM window hid the late peak at the locked ff_cold.
+     - high
+     - The hold is 1.8 us, and hbm_rail and hbm_rail_fast run 3 us.
+     - signoff/clamp_triggers.toml in CI: rc_hold reads at most 3.32 V (ss_hot). The reviewer's 45
+       unpowered crossings of the 1.8 us hold read at most 3.29 V. The crossings outside the locked five
+       are not in CI (part corner_sweep).
+   * - T2
+     - On a rail powered through 50 Ohm the one-shot fired late, and PS read 10.7 V at tt.
+     - medium
+     - The set inverter is 32 um and MNF 100 um. Through 3 Ohm the supply slows the rail's rise, the
+       one-shot fires after the pad's peak, and PS reads about 12.2 V. The locked PS row is unpowered.
+     - tests/test_clamp_triggers.py holds PS through 50 Ohm under 10 V (9.84 V at tt), and lists the
+       3 Ohm case as a strict xfail.
+   * - T3
+     - A second zap 300 ns into the hold coupled the hold node up, MN1 overcame MPH and the gate fell,
+       so the second zap read 7.30 V at tt.
+     - medium
+     - MN1H, gated by the hold node, sits under MN1.
+     - tests/test_clamp_triggers.py: a second zap at 300 ns (ss_hot) and at 1.3 us (ff_cold) reads 3.10 V
+       and 2.20 V.
+   * - T4
+     - A zap on a powered rail holds the supply near 1 V for up to about 2 us.
+     - low
+     - None. It follows from a hold that outlasts the HBM source, and it is stated in the study for the
+       datasheet.
+     - The release row at the five locked corners (0.537 uA at most). The reviewer found no relaxation
+       oscillation at 3 to 50 Ohm on the earlier versions.
+   * - T5
+     - The leakage bench's started-high state sets only the gate, so it never starts the one-shot.
+     - low
+     - None. The hold node recharges through RH whatever the output does, so rc_hold has no second
+       stable state.
+     - The release row, which starts the one-shot on a powered rail and reads it off 10 us later.
+   * - T6
+     - A power-on edge of 10 ns couples the gate up through CC and MESD's gate-drain capacitance, 24.6 %
+       droop at ff, 125 C, wcs (26 % at the locked ff_hot), where the row's edge is 25 ns.
+     - low
+     - None. The detector does not fire there, and CC is what holds the unpowered rail peak down.
+     - tests/test_clamp_triggers.py lists the 10 ns case as a strict xfail.
