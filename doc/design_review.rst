@@ -277,8 +277,8 @@ schematic level when the pad cell's devices and the clamp bound were chosen (doc
 5. Review of the rail clamp triggers
 ====================================
 
-The change that added the reverse diode D_REV to the rail clamp and chose rc_hold was reviewed once by a
-reader who had only the specification and the change, and who ran the project's benches and own decks
+The change that added the reverse diode D_REV to the rail clamp and chose rc_hold went to one helper
+session that had only the specification and the change. It ran the project's benches and its own decks
 on copies of the clamp at the locked corners and at 45 to 90 crossings of the plan's ranges. The rows
 below give what it found, and doc/study_triggers.md, section 6, the figures after the fixes.
 
@@ -296,7 +296,7 @@ below give what it found, and doc/study_triggers.md, section 6, the figures afte
        8.31 V at fs, -40 C, bcs, and the 1 us HBM window hid the late peak at the locked ff_cold.
      - high
      - The hold is 1.8 us, and hbm_rail and hbm_rail_fast run 3 us.
-     - signoff/clamp_triggers.toml in CI: rc_hold reads at most 3.32 V (ss_hot). The reviewer's 45
+     - signoff/clamp_triggers.toml in CI: rc_hold reads at most 3.32 V (ss_hot). The helper's 45
        unpowered crossings of the 1.8 us hold read at most 3.29 V. The crossings outside the locked five
        are not in CI (part corner_sweep).
    * - T2
@@ -318,7 +318,7 @@ below give what it found, and doc/study_triggers.md, section 6, the figures afte
      - low
      - None. It follows from a hold that outlasts the HBM source, and it is stated in the study for the
        datasheet.
-     - The release row at the five locked corners (0.537 uA at most). The reviewer found no relaxation
+     - The release row at the five locked corners (0.537 uA at most). The helper found no relaxation
        oscillation at 3 to 50 Ohm on the earlier versions.
    * - T5
      - The leakage bench's started-high state sets only the gate, so it never starts the one-shot.

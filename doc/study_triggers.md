@@ -142,12 +142,12 @@ cell at the five corners and compares them with signoff's values. The largest ga
 
 ## 6. Review of the chosen trigger
 
-One reviewer, given only the specification and the change (the reverse diode and rc_hold), worked six
-failing cases through it by simulation on an earlier version. The fixes and the cases that stay open are
+One helper session, given only the specification and the change (the reverse diode and rc_hold), worked
+six failing cases through an earlier version by simulation. The fixes and the cases that stay open are
 below, and doc/design_review.rst, section 5, holds them as rows.
 
 - A hold of 0.9 us ended while the source still drove the rail, 8.31 V at fs, -40 C, bcs. The hold is now
-  1.8 us and the HBM benches run 3 us. The reviewer's 45 unpowered crossings of the 1.8 us hold, run
+  1.8 us and the HBM benches run 3 us. The helper's 45 unpowered crossings of the 1.8 us hold, run
   before the set stage was widened, read at most 3.29 V.
 - A second zap 300 ns into the hold coupled the hold node up until MN1 won over MPH and the gate fell
   (7.30 V at tt). MN1H now takes MN1 out while the hold node is low. tests/test_clamp_triggers.py holds a
@@ -160,7 +160,7 @@ below, and doc/design_review.rst, section 5, holds them as rows.
 - A power-on edge faster than the locked 25 ns couples the gate up through CC and MESD's gate-drain
   capacitance. A 10 ns edge reads 26 % droop at ff_hot, a listed miss in tests/test_clamp_triggers.py.
 - A zap on a powered rail holds the supply near 1 V for the hold's length, up to about 2 us. The
-  reviewer's runs of the earlier versions found no relaxation oscillation over 90 crossings at 50 Ohm,
+  helper's runs of the earlier versions found no relaxation oscillation over 90 crossings at 50 Ohm,
   nor at 3 to 20 Ohm at three corners. The present version's release row reads at most 0.537 uA at the
   five locked corners.
 - The leakage bench's started-high state sets only the gate, so it does not start the one-shot. The hold
