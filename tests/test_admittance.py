@@ -8,8 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from agave_guard.analysis import admittance, spice
-from agave_guard.analysis.gallery_figures import FigureError
+from agave_guard import spice
+from agave_guard.analysis import admittance
+from agave_guard.spice import FigureError
 
 CASES = Path(__file__).resolve().parent / "cases"
 FF    = 1e-15

@@ -8,8 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from agave_guard.analysis import pad_benches, spice, triggers
-from agave_guard.analysis.gallery_figures import read_figures
+from agave_guard import spice
+from agave_guard.analysis import pad_benches, triggers
+from agave_guard.spice import read_figures
 from agave_guard.circuits import netlist
 from agave_guard.sizing import rc_triggers
 

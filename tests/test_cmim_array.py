@@ -13,7 +13,7 @@ from scipy.stats import chi2
 
 from agave_guard import kit
 from agave_guard.analysis import cmim_figures as figures
-from agave_guard.analysis.gallery_figures import FigureError
+from agave_guard.spice import FigureError
 from agave_guard.layout import cmim_array, gallery
 from agave_guard.sizing import primitives
 

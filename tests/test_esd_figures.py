@@ -4,8 +4,9 @@
 
 import pytest
 
-from agave_guard.analysis import esd_figures, spice
-from agave_guard.analysis.gallery_figures import FigureError, read_figures
+from agave_guard import spice
+from agave_guard.analysis import esd_figures
+from agave_guard.spice import FigureError, read_figures
 
 DEVICES = ["diodevdd_4kv", "diodevdd_2kv", "diodevss_4kv", "diodevss_2kv"]
 

@@ -7,8 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from agave_guard import kit
-from agave_guard.analysis import gallery_figures as figures
+from agave_guard import kit, spice
 from agave_guard.sizing import hand, primitives
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -26,7 +25,7 @@ def _simulate(tmp_path, cell, current):
     )
     run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120, cwd=tmp_path)
     assert run.returncode == 0, run.stderr
-    return figures.read_figures(run.stdout, ["vf_v"])["vf_v"]
+    return spice.read_figures(run.stdout, ["vf_v"])["vf_v"]
 
 
 def test_forward_voltage_is_series_resistance_plus_junction(tmp_path):

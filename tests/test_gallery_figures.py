@@ -4,6 +4,7 @@
 
 import pytest
 
+from agave_guard import spice
 from agave_guard.analysis import gallery_figures as figures
 from agave_guard.sizing import hand, primitives
 
@@ -40,20 +41,20 @@ def test_default_size_diode_is_caught():
 
 
 def test_missing_figure_fails():
-    with pytest.raises(figures.FigureError, match="missing"):
+    with pytest.raises(spice.FigureError, match="missing"):
         figures.capacitance_rows(_cap_log(skip="dpant_w40"))
 
 
 def test_garbled_figure_fails():
-    with pytest.raises(figures.FigureError):
+    with pytest.raises(spice.FigureError):
         figures.capacitance_rows(_cap_log(garble="dant_w60"))
-    with pytest.raises(figures.FigureError, match="no number"):
-        figures.read_figures("r_rppd_min_ohm = 12x4", ["r_rppd_min_ohm"])
+    with pytest.raises(spice.FigureError, match="no number"):
+        spice.read_figures("r_rppd_min_ohm = 12x4", ["r_rppd_min_ohm"])
 
 
 def test_conflicting_repeat_fails():
-    with pytest.raises(figures.FigureError, match="twice"):
-        figures.read_figures("a_ohm = 1\na_ohm = 2\n", ["a_ohm"])
+    with pytest.raises(spice.FigureError, match="twice"):
+        spice.read_figures("a_ohm = 1\na_ohm = 2\n", ["a_ohm"])
 
 
 def test_resistance_error_sign():

@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from agave_guard.analysis import hbm
-from agave_guard.analysis.gallery_figures import FigureError
+from agave_guard.spice import FigureError
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"

@@ -9,8 +9,8 @@ from pathlib import Path
 import pytest
 
 from agave_guard import kit
-from agave_guard.analysis import spice
-from agave_guard.analysis.gallery_figures import FigureError, read_figures
+from agave_guard import spice
+from agave_guard.spice import FigureError, read_figures
 from agave_guard.layout import draw, esd_diodes, esd_isolated
 
 ROOT  = Path(__file__).resolve().parents[1]

@@ -10,8 +10,9 @@ from pathlib import Path
 import pytest
 
 from agave_guard import kit
-from agave_guard.analysis import pad_benches, spice
-from agave_guard.analysis.gallery_figures import FigureError
+from agave_guard import spice
+from agave_guard.analysis import pad_benches
+from agave_guard.spice import FigureError
 
 ROOT       = Path(__file__).resolve().parents[1]
 CASES      = ROOT / "tests" / "cases"

@@ -6,8 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from agave_guard.analysis import clamp_bound, pad_benches, spice
-from agave_guard.analysis.gallery_figures import read_figures
+from agave_guard import spice
+from agave_guard.analysis import clamp_bound, pad_benches
+from agave_guard.spice import read_figures
 from agave_guard.sizing import pad
 
 ROOT     = Path(__file__).resolve().parents[1]

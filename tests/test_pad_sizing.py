@@ -6,7 +6,8 @@ import math
 
 import pytest
 
-from agave_guard.analysis import esd_figures, gallery_figures, spice
+from agave_guard import spice
+from agave_guard.analysis import esd_figures
 from agave_guard.sizing import clamp, pad
 
 
@@ -140,7 +141,7 @@ def _junction_deck():
 
 
 def test_hand_junction_against_ngspice(tmp_path):
-    values = gallery_figures.read_figures(spice.run(_junction_deck(), tmp_path), ["cp1", "cp2", "cn2"])
+    values = spice.read_figures(spice.run(_junction_deck(), tmp_path), ["cp1", "cp2", "cn2"])
     assert pad.junction_ff("diodevdd_4kv", -3.3) == pytest.approx(values["cp1"], rel=1e-3)
     assert pad.junction_ff("diodevdd_2kv", -3.3) == pytest.approx(values["cp2"], rel=1e-3)
     assert pad.junction_ff("idiodevss_4kv", 0.0) == pytest.approx(values["cn2"], rel=1e-3)

@@ -4,7 +4,7 @@
 
 import pytest
 
-from agave_guard.analysis import gallery_figures, spice
+from agave_guard import spice
 
 GOOD = """divider
 V1 a 0 dc 2
@@ -21,7 +21,7 @@ print v_b_v
 
 def test_divider_by_hand(tmp_path):
     text = spice.run(GOOD, tmp_path)
-    assert gallery_figures.read_figures(text, ["v_b_v"])["v_b_v"] == pytest.approx(1.5, rel=1e-9)
+    assert spice.read_figures(text, ["v_b_v"])["v_b_v"] == pytest.approx(1.5, rel=1e-9)
 
 
 def test_unknown_device_fails(tmp_path):
@@ -39,4 +39,4 @@ def test_kit_models_load(tmp_path):
     deck = GOOD.replace("R2 b 0 3k", "X2 b b 0 0 sg13_hv_nmos w=1u l=0.45u ng=1")
     deck = deck.replace("divider\n", "divider with a kit nMOS\n.lib cornerMOShv.lib mos_tt\n")
     text = spice.run(deck, tmp_path)
-    assert 0.3 < gallery_figures.read_figures(text, ["v_b_v"])["v_b_v"] < 2.0
+    assert 0.3 < spice.read_figures(text, ["v_b_v"])["v_b_v"] < 2.0

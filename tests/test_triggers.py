@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from agave_guard.analysis import gallery_figures
+from agave_guard import spice
 from agave_guard.sizing import clamp, level_triggers, triggers
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -113,12 +113,12 @@ def test_onset_deck_holds_the_foot_at_the_trip_point():
 
 @pytest.mark.parametrize("case", ["triggers_missing.txt", "triggers_garbled.txt"])
 def test_bad_leakage_log_fails(case):
-    with pytest.raises(gallery_figures.FigureError):
+    with pytest.raises(spice.FigureError):
         triggers.read_leakage((CASES / case).read_text(), "nmos_w5l1", [4, 5])
 
 
 def test_non_finite_onset_fails():
-    with pytest.raises(gallery_figures.FigureError, match="not finite"):
+    with pytest.raises(spice.FigureError, match="not finite"):
         triggers.read_onset((CASES / "triggers_nan.txt").read_text(), "nmos_w5l1", 5)
 
 

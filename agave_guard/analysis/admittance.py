@@ -15,8 +15,9 @@ import sympy
 from matplotlib.figure import Figure
 
 from agave_guard import kit
-from agave_guard.analysis import pad_benches, spice
-from agave_guard.analysis.gallery_figures import FigureError, read_figures
+from agave_guard import spice
+from agave_guard.analysis import pad_benches
+from agave_guard.spice import FigureError, read_figures
 from agave_guard.sizing import hand, pad
 
 # three-way study grid

@@ -7,8 +7,9 @@ import sys
 from pathlib import Path
 
 from agave_guard import kit
-from agave_guard.analysis import esd_figures, pad_benches, spice
-from agave_guard.analysis.gallery_figures import FigureError, read_figures
+from agave_guard import spice
+from agave_guard.analysis import esd_figures, pad_benches
+from agave_guard.spice import FigureError, read_figures
 from agave_guard.sizing import pad
 
 ROOT     = Path(__file__).resolve().parents[2]

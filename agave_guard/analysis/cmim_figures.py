@@ -8,7 +8,7 @@ import re
 import sys
 
 from agave_guard import kit
-from agave_guard.analysis.gallery_figures import FigureError, print_rows, read_figures, run_log
+from agave_guard.spice import FigureError, print_rows, read_figures, run_log
 from agave_guard.sizing import primitives
 
 MISMATCH_LIBRARY = "capacitors_mod_mismatch.lib"

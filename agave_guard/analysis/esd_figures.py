@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from agave_guard import kit
-from agave_guard.analysis.gallery_figures import FigureError, error_pct, read_figures, read_log, run_log
+from agave_guard.spice import FigureError, error_pct, read_figures, read_log, run_log
 from agave_guard.circuits import netlist
 from agave_guard.sizing import primitives
 

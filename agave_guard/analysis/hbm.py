@@ -7,7 +7,7 @@ import math
 import sys
 from pathlib import Path
 
-from agave_guard.analysis.gallery_figures import FigureError, read_figures, read_log, run_log
+from agave_guard.spice import FigureError, read_figures, read_log, run_log
 
 C_HBM_F       = 100e-12
 R_HBM_OHM     = 1.5e3

@@ -15,8 +15,8 @@ import numpy as np
 import skrf
 
 from agave_guard import kit
-from agave_guard.analysis import spice
-from agave_guard.analysis.gallery_figures import FigureError, read_figures
+from agave_guard import spice
+from agave_guard.spice import FigureError, read_figures
 
 ROOT         = Path(__file__).resolve().parents[2]
 BENCHES      = ROOT / "benches"

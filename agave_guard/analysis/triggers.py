@@ -11,8 +11,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from agave_guard import kit
-from agave_guard.analysis import clamp_bound, pad_benches, pad_planted, spice
-from agave_guard.analysis.gallery_figures import FigureError, read_figures
+from agave_guard import spice
+from agave_guard.analysis import clamp_bound, pad_benches, pad_planted
+from agave_guard.spice import FigureError, read_figures
 from agave_guard.circuits import netlist
 from agave_guard.sizing import pad, rc_triggers
 

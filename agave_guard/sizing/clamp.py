@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from agave_guard.analysis import gallery_figures, spice
+from agave_guard import spice
 from agave_guard.sizing import hand, primitives
 
 ROOT        = Path(__file__).resolve().parents[2]
@@ -89,7 +89,7 @@ def drain_voltages(corner, counts, folder):
     """Model drain voltage of each finger count at one corner, without straps."""
     text = spice.run(sweep_deck(corner, counts), Path(folder) / corner.name)
     names = [f"v_f{n}_v" for n in counts]
-    values = gallery_figures.read_figures(text, names)
+    values = spice.read_figures(text, names)
     return {n: values[f"v_f{n}_v"] for n in counts}
 
 
@@ -165,7 +165,7 @@ def main(argv=None):
             with tempfile.TemporaryDirectory() as folder:
                 table = simulate(folder, corners)
         rows, words = report(table, bound, args.fingers)
-    except (ValueError, spice.SpiceError, gallery_figures.FigureError) as error:
+    except (ValueError, spice.SpiceError, spice.FigureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in rows:

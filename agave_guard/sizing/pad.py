@@ -11,7 +11,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from agave_guard import kit
-from agave_guard.analysis import esd_figures, gallery_figures, spice
+from agave_guard import spice
+from agave_guard.analysis import esd_figures
 from agave_guard.extract import coefficients
 from agave_guard.sizing import clamp, hand, primitives
 
@@ -313,7 +314,7 @@ def drops(cell, temps, folder, current=None):
     current = clamp.peak_current() if current is None else current
     text = spice.run(drops_deck(cell, temps, current), Path(folder) / f"drops_{cell.name}")
     names = [f"v_{label.lower()}_{_tag(t)}_v" for t in temps for label in ("D_P1", "D_N1", "D_N2", "D_P2")]
-    values = gallery_figures.read_figures(text, names)
+    values = spice.read_figures(text, names)
     return {t: {label: values[f"v_{label.lower()}_{_tag(t)}_v"] for label in ("D_P1", "D_N1", "D_N2", "D_P2")}
             for t in temps}
 
@@ -361,7 +362,7 @@ def capacitance(cell, corner, folder, metal=False):
     run = Path(folder) / f"cap_{cell.name}_{corner[0]}{'_metal' if metal else ''}"
     text = spice.run(capacitance_deck(cell, corner, metal), run)
     names = [f"c_{tag}_{k}_ff" for tag in FREQUENCIES for k in range(len(PAD_SWEEP))]
-    values = gallery_figures.read_figures(text, names)
+    values = spice.read_figures(text, names)
     return {tag: [values[f"c_{tag}_{k}_ff"] for k in range(len(PAD_SWEEP))] for tag in FREQUENCIES}
 
 
@@ -452,7 +453,7 @@ def leakage_deck(counts, corner, vdd):
 def mesd_leakage(counts, corner, vdd, folder):
     """{fingers: uA} of MESD off (gate, source and bulk at 0) at one corner."""
     text = spice.run(leakage_deck(counts, corner, vdd), Path(folder) / f"leak_{corner[0]}")
-    values = gallery_figures.read_figures(text, [f"i_f{n}_ua" for n in counts])
+    values = spice.read_figures(text, [f"i_f{n}_ua" for n in counts])
     return {n: abs(values[f"i_f{n}_ua"]) for n in counts}
 
 
@@ -685,7 +686,7 @@ def main(argv=None):
         else:
             with tempfile.TemporaryDirectory() as folder:
                 rows, words = _run(args, folder)
-    except (ValueError, kit.KitError, spice.SpiceError, gallery_figures.FigureError) as error:
+    except (ValueError, kit.KitError, spice.SpiceError, spice.FigureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in rows:

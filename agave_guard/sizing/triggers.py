@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from agave_guard import kit
-from agave_guard.analysis import gallery_figures, spice
+from agave_guard import spice
 from agave_guard.sizing import clamp, pad
 
 ROOT        = Path(__file__).resolve().parents[2]
@@ -180,14 +180,14 @@ def _corners(kind):
 
 def read_leakage(text, kind, counts):
     """{count: uA} of one leakage run log."""
-    values = gallery_figures.read_figures(text, [f"i_{_tag(kind, n)}_ua" for n in counts])
+    values = spice.read_figures(text, [f"i_{_tag(kind, n)}_ua" for n in counts])
     return {n: values[f"i_{_tag(kind, n)}_ua"] for n in counts}
 
 
 def read_onset(text, kind, count):
     """Onset in volts of one onset run log; inf when the sweep never passed I_ON."""
     name = f"onset_{_tag(kind, count)}_v"
-    volts = gallery_figures.read_figures(text, [name])[name]
+    volts = spice.read_figures(text, [name])[name]
     return math.inf if volts >= NOT_REACHED else volts
 
 
@@ -397,7 +397,7 @@ def main(argv=None):
         figures, words, chosen = report(*simulate(args.folder))
         if chosen is None or as_string(chosen) != STRING:
             raise ValueError(f"the window picks {chosen and as_string(chosen)}, STRING holds {STRING}")
-    except (ValueError, kit.KitError, spice.SpiceError, gallery_figures.FigureError) as error:
+    except (ValueError, kit.KitError, spice.SpiceError, spice.FigureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures:

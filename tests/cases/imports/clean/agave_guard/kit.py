@@ -1,0 +1,2 @@
+# Deliberate test case for the import check: base module
+

@@ -1,0 +1,1 @@
+# Deliberate test case for the import check: sizing package
