@@ -9,7 +9,7 @@ from types import SimpleNamespace
 import klayout.db as db
 import pytest
 
-from agave_guard import kit
+from agave_guard import kit, tech
 from agave_guard.circuits import netlist
 from agave_guard.layout import draw, esd_diodes, gallery
 from agave_guard.sizing import hand, primitives
@@ -303,9 +303,9 @@ def test_missing_via_level_is_refused():
 
 
 def test_itf_without_a_level_is_refused(monkeypatch):
-    sheets, vias = hand.interconnect()
+    sheets, vias = tech.interconnect()
     trimmed = {name: value for name, value in vias.items() if name != "TopVia1"}
-    monkeypatch.setattr(hand, "interconnect", lambda: (sheets, trimmed))
+    monkeypatch.setattr(tech, "interconnect", lambda: (sheets, trimmed))
     with pytest.raises(kit.KitError, match="TopVia1"):
         hand.esd_strap_resistance(primitives.ESD_ARRAYS["esd_vdd4_x1"])
 

@@ -9,7 +9,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from agave_guard.extract import capacitance, coefficients, compare, devices, magic, netlist, nets, probe
+from agave_guard import tech as coefficients
+from agave_guard.extract import capacitance, compare, devices, magic, netlist, nets, probe
 from agave_guard.extract import ExtractionError
 from agave_guard.layout import draw
 
@@ -70,16 +71,16 @@ def probes():
 
 def test_unknown_layer_is_refused():
     rules = coefficients.read()
-    with pytest.raises(ExtractionError):
+    with pytest.raises(coefficients.TechError):
         rules.area("Metal9")
-    with pytest.raises(ExtractionError):
+    with pytest.raises(coefficients.TechError):
         rules.overlap("Metal2", "Poly")
-    with pytest.raises(ExtractionError):
+    with pytest.raises(coefficients.TechError):
         rules.side_overlap("Metal7", "Metal1")
 
 
 def test_missing_tech_file_fails(tmp_path):
-    with pytest.raises(ExtractionError):
+    with pytest.raises(coefficients.TechError):
         coefficients.Coefficients(tmp_path / "none.tech")
 
 

@@ -8,7 +8,7 @@ import time
 import klayout.db as db
 import pytest
 
-from agave_guard import kit
+from agave_guard import kit, tech
 from agave_guard.extract import resistance
 from agave_guard.extract import ExtractionError
 from agave_guard.sizing import hand
@@ -22,11 +22,11 @@ def box(x0, y0, x1, y1):
 
 
 def sheet(layer):
-    return hand.interconnect()[0][layer]
+    return tech.interconnect()[0][layer]
 
 
 def via_ohms(via):
-    return hand.interconnect()[1][via]
+    return tech.interconnect()[1][via]
 
 
 def via_array(x0, y0, columns, rows, pitch=0.41, size=0.19):

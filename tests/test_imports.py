@@ -12,6 +12,7 @@ CASES   = ROOT / "tests" / "cases" / "imports"
 MODULES = {"agave_guard.kit", "agave_guard.extract", "agave_guard.extract.capacitance",
            "agave_guard.extract.nets"}
 LAYERS  = {"agave_guard":          0, "agave_guard.kit":      0, "agave_guard.spice":   0,
+           "agave_guard.tech":     0,
            "agave_guard.sizing":   1,
            "agave_guard.layout":   2, "agave_guard.circuits": 2, "agave_guard.extract": 2,
            "agave_guard.blocks":   3, "agave_guard.checks":   3,
@@ -89,7 +90,8 @@ def violations(root):
             continue
         for target, line, top in imports(path, name, modules):
             head = target.split(".")[0]
-            if head == "klayout" and layer(name) <= 1:
+            # kit.py loads the kit's PCell library; sizing reads no layout
+            if head == "klayout" and layer(name) == 1:
                 found.append(f"{where}:{line} imports {target} in layer {layer(name)}")
             if head != "agave_guard":
                 continue
@@ -142,7 +144,8 @@ def test_unparsable_module_is_refused():
 # -----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name, expected", [
-    ("agave_guard", 0), ("agave_guard.kit", 0), ("agave_guard.spice", 0), ("agave_guard.sizing.hand", 1),
+    ("agave_guard", 0), ("agave_guard.kit", 0), ("agave_guard.spice", 0), ("agave_guard.tech", 0),
+    ("agave_guard.sizing.hand", 1),
     ("agave_guard.extract", 2), ("agave_guard.checks.drc", 3), ("agave_guard.analysis.spice", 4),
     ("agave_guard.other", None), ("agave_guardian.kit", None),
 ])

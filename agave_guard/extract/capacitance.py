@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 import numpy as np
 
-from agave_guard.extract import coefficients
+from agave_guard import tech
 from agave_guard.extract import ExtractionError
 
 AF          = 1e-18
@@ -304,7 +304,7 @@ def extract(nets, rules=None, double_shield=False):
     net where a nearer layer already shields it, so it counts that shielding
     twice; double_shield=True does the same, for comparison with Magic only.
     """
-    rules = rules or coefficients.read()
+    rules = rules or tech.read()
     extractor = _Extractor(nets, rules, double_shield)
     for layer in rules.sources():
         if layer in extractor.layers:

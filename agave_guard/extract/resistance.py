@@ -12,9 +12,9 @@ from scipy import ndimage, sparse
 from scipy.sparse import csgraph
 from scipy.sparse.linalg import splu
 
-from agave_guard import kit
+from agave_guard import kit, tech
 from agave_guard.extract import ExtractionError
-from agave_guard.sizing import hand, primitives
+from agave_guard.sizing import primitives
 
 # Each grid cell's metal is split into its connected pieces on a 0.05 um pixel
 # raster, one mesh node a piece. A link takes the pixel-exact covered length of
@@ -97,7 +97,7 @@ def _grid_pixels(grid):
 
 
 def _check_inputs(layers, vias, terminals):
-    sheets, via_ohms = hand.interconnect()
+    sheets, via_ohms = tech.interconnect()
     if not layers:
         raise ExtractionError("the net holds no layer")
     metal = {}

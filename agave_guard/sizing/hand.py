@@ -5,8 +5,7 @@
 import re
 from functools import lru_cache
 
-from agave_guard import kit
-from agave_guard.extract import coefficients
+from agave_guard import kit, tech
 from agave_guard.sizing import primitives
 
 # Metal1 over a diode's own diffusion is on the diode's net and adds only its
@@ -85,24 +84,6 @@ def rppd_constants():
     return float(sheet.group(1)), float(end.group(1)), float(bias.group(1))
 
 
-@lru_cache(maxsize=None)
-def interconnect():
-    """Sheet resistance of each conductor and resistance of each via, typical, from the kit's ITF."""
-    path = kit.kit_root() / "libs.tech" / "parasitics" / "itf" / "sg13g2_typ.itf"
-    text = _read(path)
-    sheets = {name: float(value) for name, value in
-              re.findall(rf"^CONDUCTOR\s+(\w+)\s*{{[^}}]*RPSQ=({_NUMBER})", text, re.MULTILINE)}
-    vias = {name: float(value) for name, value in
-            re.findall(rf"^VIA\s+(\w+)\s*{{[^}}]*RPV=({_NUMBER})", text, re.MULTILINE)}
-    for name in ("Metal1", "Metal2", "Metal3"):
-        if name not in sheets:
-            raise kit.KitError(f"no sheet resistance of {name} in {path}")
-    for name in ("Via1", "Via2", "Via3"):
-        if name not in vias:
-            raise kit.KitError(f"no resistance of {name} in {path}")
-    return sheets, vias
-
-
 # -----------------------------------------------------------------------------
 # Hand figures
 # -----------------------------------------------------------------------------
@@ -163,7 +144,7 @@ def metal1_capacitance(w, l, count=1, gap=0.5):
         plate_w = plate_l = METAL1_MIN_AREA_UM2 ** 0.5
     edge = 2 * (plate_w + plate_l)
     over_field = (count - 1) * (gap + 2 * METAL1_INSET_UM) * plate_w
-    rules = coefficients.read()
+    rules = tech.read()
     edge_af_um = rules.side_overlap("Metal1", "Activ")
     field_af_um2 = rules.area("Metal1")
     return 1e-18 * (edge_af_um * edge + field_af_um2 * over_field)
@@ -213,7 +194,7 @@ def stripe_resistance(w):
     r p^2 / (3 w), as for a line fed evenly and tapped at the middle of every
     length 2 p.
     """
-    sheets, vias = interconnect()
+    sheets, vias = tech.interconnect()
     conductance_per_um = primitives.STRAP_M1_W / sheets["Metal1"] + primitives.STRAP_M2_W / sheets["Metal2"]
     pitch = primitives.band_height(w) + primitives.BAND_GAP
     run = pitch ** 2 / (3 * w) / conductance_per_um
@@ -241,7 +222,7 @@ def band_resistance(array):
     Metal4 half over the half of that length, so it adds r L / 12. The Metal4
     halves are taken as joined over their area by the level above.
     """
-    sheets, vias = interconnect()
+    sheets, vias = tech.interconnect()
     length = array.fingers * contact_pitch(array.device, array.l) + primitives.STRAP_M2_W
     height = primitives.band_height(array.w)
     per_net = primitives.band_count(array.w) // 2
@@ -286,7 +267,7 @@ def esd_strap_resistance(array, plan=None):
     if plan is None:
         from agave_guard.layout import esd_diodes   # the counts are those the layout draws
         plan = esd_diodes.plan(array)
-    sheets, vias = interconnect()
+    sheets, vias = tech.interconnect()
     for name in ESD_SHEETS:
         if name not in sheets:
             raise kit.KitError(f"no sheet resistance of {name} in the kit's ITF")

@@ -10,10 +10,9 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from agave_guard import kit
+from agave_guard import kit, tech
 from agave_guard import spice
 from agave_guard.analysis import esd_figures
-from agave_guard.extract import coefficients
 from agave_guard.sizing import clamp, hand, primitives
 
 ROOT        = Path(__file__).resolve().parents[2]
@@ -404,7 +403,7 @@ def front_metal_ff(cell, folder=EXTRACTED):
 
 def route_ff():
     """TopMetal1 bus of the pad route over the substrate, area and edges."""
-    rules = coefficients.read()
+    rules = tech.read()
     area = rules.area(ROUTE_LAYER) * ROUTE_LENGTH_UM * ROUTE_WIDTH_UM
     edges = rules.perimeter(ROUTE_LAYER) * 2 * (ROUTE_LENGTH_UM + ROUTE_WIDTH_UM)
     return (area + edges) * 1e-3

@@ -1,13 +1,20 @@
 # =============================================================================
-# coefficients.py : parasitic coefficients of the kit's Magic extract tech
+# tech.py : the kit's extract tech and interconnect values, read
 # =============================================================================
 
 import math
+import re
 from functools import lru_cache
 from pathlib import Path
 
 from agave_guard import kit
-from agave_guard.extract import ExtractionError
+
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class TechError(kit.KitError):
+    pass
+
 
 # Magic type aliases of the extract tech and the kit layers they stand for.
 # The high-voltage diffusion rules differ from the low-voltage ones by under
@@ -50,9 +57,9 @@ def _layer_of(types, line):
         elif token in SUBSTRATE_TYPES:
             found.add(None)
         elif token not in LEFT_OUT_TYPES:
-            raise ExtractionError(f"unknown Magic type {token!r} in extract tech line: {line}")
+            raise TechError(f"unknown Magic type {token!r} in extract tech line: {line}")
     if len(found) > 1:
-        raise ExtractionError(f"Magic types {types} name more than one layer: {line}")
+        raise TechError(f"Magic types {types} name more than one layer: {line}")
     return found.pop() if found else None
 
 
@@ -63,7 +70,7 @@ def _variants(argument):
         if part == "*":
             return None
         if not (part.startswith("(") and part.endswith(")")):
-            raise ExtractionError(f"unreadable variants entry {argument!r}")
+            raise TechError(f"unreadable variants entry {argument!r}")
         names.add(part[1:-1])
     return names
 
@@ -72,9 +79,9 @@ def _number(text, line):
     try:
         value = float(text)
     except ValueError:
-        raise ExtractionError(f"not a number {text!r} in extract tech line: {line}") from None
+        raise TechError(f"not a number {text!r} in extract tech line: {line}") from None
     if not math.isfinite(value):
-        raise ExtractionError(f"not a finite number {text!r} in extract tech line: {line}")
+        raise TechError(f"not a finite number {text!r} in extract tech line: {line}")
     return value
 
 
@@ -95,7 +102,7 @@ class Coefficients:
 
     def _read(self):
         if not self.path.is_file():
-            raise ExtractionError(f"Magic extract tech missing: {self.path}")
+            raise TechError(f"Magic extract tech missing: {self.path}")
         inside = False
         active = True
         units = None
@@ -114,7 +121,7 @@ class Coefficients:
             key = words[0]
             if key == "variants":
                 if len(words) != 2:
-                    raise ExtractionError(f"unreadable variants line: {line}")
+                    raise TechError(f"unreadable variants line: {line}")
                 names = _variants(words[1])
                 active = names is None or NOMINAL in names
                 continue
@@ -131,34 +138,34 @@ class Coefficients:
             self._rule(key, words, line)
 
         if not inside:
-            raise ExtractionError(f"no extract section in {self.path}")
+            raise TechError(f"no extract section in {self.path}")
         if units != "microns":
-            raise ExtractionError(f"{self.path} gives its values in {units}, not microns")
+            raise TechError(f"{self.path} gives its values in {units}, not microns")
         if self.halo is None or self.halo <= 0:
-            raise ExtractionError(f"no sidehalo in {self.path}")
+            raise TechError(f"no sidehalo in {self.path}")
         for layer in ("GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"):
             for table, what in ((self.areas, "defaultareacap"), (self.perimeters, "defaultperimeter"),
                                 (self.sidewalls, "defaultsidewall")):
                 if layer not in table:
-                    raise ExtractionError(f"no nominal {what} of {layer} in {self.path}")
+                    raise TechError(f"no nominal {what} of {layer} in {self.path}")
         for layer, plane in self.planes.items():
             if plane not in self.plane_order:
-                raise ExtractionError(f"plane {plane} of {layer} has no planeorder in {self.path}")
+                raise TechError(f"plane {plane} of {layer} has no planeorder in {self.path}")
 
     def _plane(self, layer, plane, line):
         if layer is None:
             return
         if self.planes.setdefault(layer, plane) != plane:
-            raise ExtractionError(f"{layer} lies on planes {self.planes[layer]} and {plane}: {line}")
+            raise TechError(f"{layer} lies on planes {self.planes[layer]} and {plane}: {line}")
 
     def _rule(self, key, words, line):
         counts = {"defaultareacap": 4, "defaultperimeter": 4, "defaultsidewall": (4, 5),
                   "defaultoverlap": 6, "defaultsideoverlap": 6}
         if key not in counts:
-            raise ExtractionError(f"unknown rule {key} in extract tech line: {line}")
+            raise TechError(f"unknown rule {key} in extract tech line: {line}")
         wanted = counts[key] if isinstance(counts[key], tuple) else (counts[key],)
         if len(words) not in wanted:
-            raise ExtractionError(f"{key} takes {' or '.join(map(str, wanted))} words: {line}")
+            raise TechError(f"{key} takes {' or '.join(map(str, wanted))} words: {line}")
         layer = _layer_of(words[1], line)
         self._plane(layer, words[2], line)
         if key in ("defaultareacap", "defaultperimeter", "defaultsidewall"):
@@ -186,7 +193,7 @@ class Coefficients:
 
     def _known(self, layer):
         if layer not in self.planes:
-            raise ExtractionError(f"no capacitance rule names layer {layer!r}; known: {sorted(self.planes)}")
+            raise TechError(f"no capacitance rule names layer {layer!r}; known: {sorted(self.planes)}")
         return layer
 
     def sources(self):
@@ -203,20 +210,20 @@ class Coefficients:
     def area(self, layer):
         self._known(layer)
         if layer not in self.areas:
-            raise ExtractionError(f"{layer} has no area capacitance to the substrate in {self.path}")
+            raise TechError(f"{layer} has no area capacitance to the substrate in {self.path}")
         return self.areas[layer]
 
     def perimeter(self, layer):
         self._known(layer)
         if layer not in self.perimeters:
-            raise ExtractionError(f"{layer} has no perimeter capacitance in {self.path}")
+            raise TechError(f"{layer} has no perimeter capacitance in {self.path}")
         return self.perimeters[layer]
 
     def sidewall(self, layer):
         """(aF/um at 1 um, offset um) of the coupling value / (separation + offset)."""
         self._known(layer)
         if layer not in self.sidewalls:
-            raise ExtractionError(f"{layer} has no sidewall capacitance in {self.path}")
+            raise TechError(f"{layer} has no sidewall capacitance in {self.path}")
         return self.sidewalls[layer]
 
     def overlap(self, upper, lower):
@@ -238,3 +245,27 @@ class Coefficients:
 @lru_cache(maxsize=None)
 def read(path=None):
     return Coefficients(path or tech_path())
+
+
+# -----------------------------------------------------------------------------
+# Interconnect
+# -----------------------------------------------------------------------------
+
+@lru_cache(maxsize=None)
+def interconnect():
+    """Sheet resistance of each conductor and resistance of each via, typical, from the kit's ITF."""
+    path = kit.kit_root() / "libs.tech" / "parasitics" / "itf" / "sg13g2_typ.itf"
+    if not path.is_file():
+        raise TechError(f"kit interconnect file missing: {path}")
+    text = path.read_text()
+    sheets = {name: float(value) for name, value in
+              re.findall(rf"^CONDUCTOR\s+(\w+)\s*{{[^}}]*RPSQ=({_NUMBER})", text, re.MULTILINE)}
+    vias = {name: float(value) for name, value in
+            re.findall(rf"^VIA\s+(\w+)\s*{{[^}}]*RPV=({_NUMBER})", text, re.MULTILINE)}
+    for name in ("Metal1", "Metal2", "Metal3"):
+        if name not in sheets:
+            raise TechError(f"no sheet resistance of {name} in {path}")
+    for name in ("Via1", "Via2", "Via3"):
+        if name not in vias:
+            raise TechError(f"no resistance of {name} in {path}")
+    return sheets, vias
