@@ -192,7 +192,7 @@ def test_unknown_device_is_refused():
         dataclasses.replace(primitives.ESD_ARRAYS["esd_vdd4_x1"], device="nmoscl_2")
     fake = SimpleNamespace(device="diodevdd_8kv", current_a=1.0)
     with pytest.raises(ValueError, match="no kit ESD diode"):
-        hand.check_esd(fake)
+        hand.check_esd(fake, None)
 
 
 @pytest.mark.parametrize("count", [0, -1, 1.5, "2"])
@@ -209,7 +209,7 @@ def test_unknown_axis_is_refused():
 def test_negative_current_is_refused():
     array = dataclasses.replace(primitives.ESD_ARRAYS["esd_vdd4_x1"], current_a=-0.1)
     with pytest.raises(ValueError, match="negative"):
-        hand.check_esd(array)
+        hand.check_esd(array, None)
 
 
 def test_current_just_past_the_strap_limit_is_refused():
@@ -218,9 +218,10 @@ def test_current_just_past_the_strap_limit_is_refused():
     assert widest.reach == esd_diodes.MAX_REACH
     array = primitives.ESD_ARRAYS["esd_vdd2_x1"]
     limit = primitives.ESD_STRAP_DROP_V / max(hand.esd_strap_resistance(array, widest).values())
-    hand.check_esd(dataclasses.replace(array, current_a=0.999 * limit))
+    below, above = (dataclasses.replace(array, current_a=k * limit) for k in (0.999, 1.001))
+    hand.check_esd(below, esd_diodes.plan(below))
     with pytest.raises(ValueError, match="straps drop"):
-        hand.check_esd(dataclasses.replace(array, current_a=1.001 * limit))
+        hand.check_esd(above, esd_diodes.plan(above))
     layout, _ = _fresh()
     with pytest.raises(ValueError, match="straps drop"):
         esd_diodes.build(layout, "thin", dataclasses.replace(array, current_a=1.001 * limit))
@@ -243,7 +244,8 @@ def test_the_worse_port_is_refused_in_either_order(pad, comb, worst):
 
 def test_gallery_straps_hold_the_drop():
     for array in primitives.ESD_ARRAYS.values():
-        drops = [array.current_a * ohms for ohms in hand.esd_strap_resistance(array).values()]
+        ohms = hand.esd_strap_resistance(array, esd_diodes.plan(array))
+        drops = [array.current_a * value for value in ohms.values()]
         assert max(drops) <= primitives.ESD_STRAP_DROP_V
 
 
@@ -265,7 +267,7 @@ def test_strap_resistance_from_the_drawn_vias():
     array = primitives.ESD_ARRAYS["esd_vdd4_x1"]
     layout, top = gallery.build_cell("esd_vdd4_x1")
     ohms = {"Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2}
-    found = hand.esd_strap_resistance(array)
+    found = hand.esd_strap_resistance(array, esd_diodes.plan(array))
     for text, metal, point in _labels(layout, top):
         if metal != "TopMetal1":
             continue
@@ -289,7 +291,7 @@ def test_more_instances_lower_the_resistance():
     column_array = primitives.EsdArray("diodevdd_4kv", 2, "y")
     assert esd_diodes.plan(column_array).reach == 0
     single = hand.esd_strap_resistance(single_array, _plan_at(single_array, 0.0))
-    column = hand.esd_strap_resistance(column_array)
+    column = hand.esd_strap_resistance(column_array, esd_diodes.plan(column_array))
     for role in single:
         assert column[role] == pytest.approx(single[role] / 2, rel=0.05)
 
@@ -307,7 +309,8 @@ def test_itf_without_a_level_is_refused(monkeypatch):
     trimmed = {name: value for name, value in vias.items() if name != "TopVia1"}
     monkeypatch.setattr(tech, "interconnect", lambda: (sheets, trimmed))
     with pytest.raises(kit.KitError, match="TopVia1"):
-        hand.esd_strap_resistance(primitives.ESD_ARRAYS["esd_vdd4_x1"])
+        array = primitives.ESD_ARRAYS["esd_vdd4_x1"]
+        hand.esd_strap_resistance(array, esd_diodes.plan(array))
 
 
 # -----------------------------------------------------------------------------

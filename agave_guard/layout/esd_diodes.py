@@ -371,8 +371,8 @@ def _substrate_tie(canvas, layout_plan, role, ring):
 
 def build(layout, name, array):
     """A gallery cell: the instances, their straps to one port each, and the substrate ring."""
-    hand.check_esd(array)
     layout_plan = plan(array)
+    hand.check_esd(array, layout_plan)
     cell = layout.create_cell(name)
     canvas = draw.Canvas(layout, cell)
     device = pcell(layout, array.device)

@@ -254,8 +254,10 @@ ESD_LEVELS = ("Via2", "Via3", "Via4", "TopVia1")
 ESD_SHEETS = ("Metal3", "Metal4", "Metal5")
 
 
-def esd_strap_resistance(array, plan=None):
+def esd_strap_resistance(array, plan):
     """Resistance in ohms from the PAD and comb ports' TopMetal1 pins down to their Metal2 combs.
+
+    The plan is the layout's: its via counts and sheet runs for the array.
 
     The PCell's comb is the device terminal and the pin is taken as joined over
     its area by the route above. Each via level is a bank in parallel between
@@ -264,9 +266,6 @@ def esd_strap_resistance(array, plan=None):
     stack evenly along the height h and leaves into the band over its part, so
     a run of length a outside the band adds r a^2 / (3 w h).
     """
-    if plan is None:
-        from agave_guard.layout import esd_diodes   # the counts are those the layout draws
-        plan = esd_diodes.plan(array)
     sheets, vias = tech.interconnect()
     for name in ESD_SHEETS:
         if name not in sheets:
@@ -290,7 +289,7 @@ def esd_strap_resistance(array, plan=None):
     return resistance
 
 
-def check_esd(array, plan=None):
+def check_esd(array, plan):
     """Refuse an ESD array whose straps would drop more than the limit at its current."""
     if array.device not in primitives.ESD_DEVICES:
         raise ValueError(f"no kit ESD diode named {array.device!r}")
