@@ -66,8 +66,8 @@ figures: gds
 
 sizing: gds extract
 	$(PY) -m agave_guard.sizing.clamp
-	$(PY) -m agave_guard.sizing.pad
-	$(PY) -m agave_guard.sizing.pad --version strips_300f
+	$(PY) -m agave_guard.analysis.pad_budget
+	$(PY) -m agave_guard.analysis.pad_budget --version strips_300f
 	$(PY) -m agave_guard.sizing.triggers
 	$(PY) -m agave_guard.sizing.level_triggers
 

@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
+from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from agave_guard import kit
@@ -112,6 +113,14 @@ def read_log(log):
     return log.read_text(errors="replace")
 
 
+def print_table(rows, words=()):
+    """Print each row as name = value, then the lines of words."""
+    for name, value in rows:
+        print(f"{name} = {value:.6g}")
+    for line in words:
+        print(line)
+
+
 def print_rows(compute, log):
     """Print the rows that compute reads from a run log; exit status 1 when it cannot."""
     try:
@@ -119,6 +128,61 @@ def print_rows(compute, log):
     except (FigureError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in rows:
-        print(f"{name} = {value:.6g}")
+    print_table(rows)
     return 0
+
+
+# -----------------------------------------------------------------------------
+# Numbers
+# -----------------------------------------------------------------------------
+
+# longest first, so that meg and mil are not read as milli
+SCALES = [
+    ("meg", Decimal("1e6")),
+    ("mil", Decimal("25.4e-6")),
+    ("t",   Decimal("1e12")),
+    ("g",   Decimal("1e9")),
+    ("k",   Decimal("1e3")),
+    ("m",   Decimal("1e-3")),
+    ("u",   Decimal("1e-6")),
+    ("µ",   Decimal("1e-6")),
+    ("n",   Decimal("1e-9")),
+    ("p",   Decimal("1e-12")),
+    ("f",   Decimal("1e-15")),
+]
+
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(.*)", re.IGNORECASE)
+
+
+class NumberError(ValueError):
+    pass
+
+
+def number(text, where="value"):
+    """A SPICE number with an optional scale suffix, in base units."""
+    bare = text.strip()
+    if len(bare) >= 2 and bare[0] == bare[-1] and bare[0] in "'\"":
+        bare = bare[1:-1].strip()
+    elif bare.startswith("{") and bare.endswith("}"):
+        bare = bare[1:-1].strip()
+
+    match = NUMBER.fullmatch(bare)
+    if not match:
+        raise NumberError(f"{where}: {text!r} is not a number")
+    mantissa, suffix = match.groups()
+
+    # Trailing letters after a scale are ignored by SPICE, so 3.75meters reads as
+    # 3.75 milli. Any suffix other than one bare scale is refused here instead.
+    scale = Decimal(1)
+    if suffix:
+        for letters, factor in SCALES:
+            if suffix.lower() == letters:
+                scale = factor
+                break
+        else:
+            raise NumberError(f"{where}: {text!r} has an unknown scale {suffix!r}")
+
+    try:
+        return float(Decimal(mantissa) * scale)
+    except InvalidOperation as error:
+        raise NumberError(f"{where}: {text!r} is not a number") from error

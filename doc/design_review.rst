@@ -182,8 +182,8 @@ project's own configuration.
      - The ESD-diode version is sized at schematic level against the pad peak, capacitance and leakage
        rows, with the MESD width, before any pad_guard layout.
      - Probe: diodevdd_4kv and diodevss_4kv take 6.58 V and 4.94 V at 1.333 A with 61 fF and 66 fF,
-       where antenna strips near 300 fF take 548 V or more. agave_guard/sizing/pad.py chose the ESD-diode
-       version at schematic level (doc/study_pad.md, section 2), and its schematic meets every binding
+       where antenna strips near 300 fF take 548 V or more. agave_guard/analysis/pad_budget.py chose the
+       ESD-diode version at schematic level (doc/study_pad.md, section 2), and its schematic meets every binding
        pad row at the five locked corners in signoff/pad_guard.toml and signoff/io_guard.toml, run in CI.
        The pad_guard layout is not built yet (its rows stay pending).
    * - R2.4
@@ -224,8 +224,8 @@ schematic level when the pad cell's devices and the clamp bound were chosen (doc
      - The front is chosen on the junction sweep at every corner plus the gallery ESD cells' extracted
        PAD metal and a route estimate. The front is one 4kv and one 2kv on the P side and one isolated
        4kv on the N side.
-     - agave_guard/sizing/pad.py (`make sizing` in CI) gives a budget of 298.5 fF at ss_hot, pad 3.3 V,
-       and a run with the extracted gallery cells in front reads 289.9 fF against the 289.9 fF sum
+     - agave_guard/analysis/pad_budget.py (`make sizing` in CI) gives a budget of 298.5 fF at ss_hot, pad
+       3.3 V, and a run with the extracted gallery cells in front reads 289.9 fF against the 289.9 fF sum
        (tests/test_pad_sizing.py). The probe's front reads 431.9 fF by the same budget. The margin is
        1.5 fF, so the pad_guard layout must keep its front metal at or under the gallery cells'.
    * - 18
@@ -234,8 +234,8 @@ schematic level when the pad cell's devices and the clamp bound were chosen (doc
      - high
      - sizing derives the clamp bound from the PS and ND diode sums at ss and both temperatures with
        0.5 V kept for wiring, and sizes MESD against it with its leakage.
-     - agave_guard/sizing/pad.py: the bound is 2.594 V at -40 C and 2.808 V at 125 C, met by 4450 um of
-       MESD (0.464 uA at ff_hot). The io_guard schematic reads PS 9.453 V with the gate at the drain, and
+     - agave_guard/analysis/pad_budget.py: the bound is 2.594 V at -40 C and 2.808 V at 125 C, met by
+       4450 um of MESD (0.464 uA at ff_hot). The io_guard schematic reads PS 9.453 V with the gate at the drain, and
        10.185 V and 11.006 V with the gate held 0.88 V and 1.82 V under it (agave_guard/analysis/clamp_bound.py,
        doc/study_pad.md, section 5). agave_guard/analysis/triggers.py runs PS and ND with each trigger
        at the five corners, and the choice takes them as binding rows. rc_hold reads PS 9.55 V and ND

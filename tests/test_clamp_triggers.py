@@ -10,9 +10,9 @@ import pytest
 
 from agave_guard import spice
 from agave_guard.analysis import pad_benches, triggers
-from agave_guard.spice import read_figures
 from agave_guard.circuits import netlist
 from agave_guard.sizing import rc_triggers
+from agave_guard.spice import read_figures
 
 ROOT   = Path(__file__).resolve().parents[1]
 CASES  = ROOT / "tests" / "cases"

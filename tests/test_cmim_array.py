@@ -13,9 +13,9 @@ from scipy.stats import chi2
 
 from agave_guard import kit
 from agave_guard.analysis import cmim_figures as figures
-from agave_guard.spice import FigureError
 from agave_guard.layout import cmim_array, gallery
 from agave_guard.sizing import primitives
+from agave_guard.spice import FigureError
 
 ROOT          = Path(__file__).resolve().parents[1]
 ARRAYS        = list(primitives.CMIM_ARRAYS)

@@ -6,6 +6,7 @@ import pytest
 
 from agave_guard import spice
 from agave_guard.analysis import esd_figures
+from agave_guard.sizing import esd_cards
 from agave_guard.spice import FigureError, read_figures
 
 DEVICES = ["diodevdd_4kv", "diodevdd_2kv", "diodevss_4kv", "diodevss_2kv"]
@@ -49,31 +50,31 @@ def direct(tmp_path_factory):
 @pytest.mark.parametrize("k", range(len(DEVICES)))
 @pytest.mark.parametrize("count", [1, 3])
 def test_forward_voltage_against_ngspice(direct, k, count):
-    hand = esd_figures.forward_voltage(DEVICES[k], 1.333, count)
+    hand = esd_cards.forward_voltage(DEVICES[k], 1.333, count)
     assert hand == pytest.approx(direct[f"v_f{k}_{count}"], rel=1e-3)
 
 
 @pytest.mark.parametrize("k", range(len(DEVICES)))
 def test_junction_capacitance_against_ngspice(direct, k):
-    hand = esd_figures.junction_capacitance(DEVICES[k])
+    hand = esd_cards.junction_capacitance(DEVICES[k])
     assert hand == pytest.approx(direct[f"c_{k}"], rel=1e-3)
 
 
 def test_card_orientation():
-    assert (esd_figures.esd_card("diodevdd_4kv").anode, esd_figures.esd_card("diodevdd_4kv").cathode) == ("PAD", "VDD")
-    assert (esd_figures.esd_card("diodevss_4kv").anode, esd_figures.esd_card("diodevss_4kv").cathode) == ("VSS", "PAD")
+    assert (esd_cards.esd_card("diodevdd_4kv").anode, esd_cards.esd_card("diodevdd_4kv").cathode) == ("PAD", "VDD")
+    assert (esd_cards.esd_card("diodevss_4kv").anode, esd_cards.esd_card("diodevss_4kv").cathode) == ("VSS", "PAD")
 
 
 def test_unknown_device_fails():
     with pytest.raises(Exception, match="nokit_diode"):
-        esd_figures.esd_card("nokit_diode")
+        esd_cards.esd_card("nokit_diode")
 
 
 def test_forward_voltage_needs_current():
     with pytest.raises(ValueError):
-        esd_figures.forward_voltage("diodevdd_4kv", 0.0)
+        esd_cards.forward_voltage("diodevdd_4kv", 0.0)
     with pytest.raises(ValueError):
-        esd_figures.forward_voltage("diodevdd_4kv", 1.333, 0)
+        esd_cards.forward_voltage("diodevdd_4kv", 1.333, 0)
 
 
 # -----------------------------------------------------------------------------

@@ -9,10 +9,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from agave_guard import tech as coefficients
-from agave_guard.extract import capacitance, compare, devices, magic, netlist, nets, probe
+from agave_guard import tech
+from agave_guard.extract import capacitance, compare, devices, magic, netlist, nets
 from agave_guard.extract import ExtractionError
 from agave_guard.layout import draw
+from agave_guard.layout import esd_probe as probe
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -42,7 +43,7 @@ def _plates(path, plates):
 
 
 def _fringe_share(rules, layer, distance):
-    rate = rules.area(layer) * coefficients.FRINGE_PER_AREA_CAP
+    rate = rules.area(layer) * tech.FRINGE_PER_AREA_CAP
     return 2 / math.pi * math.atan(rate * distance)
 
 
@@ -70,18 +71,18 @@ def probes():
 # -----------------------------------------------------------------------------
 
 def test_unknown_layer_is_refused():
-    rules = coefficients.read()
-    with pytest.raises(coefficients.TechError):
+    rules = tech.read()
+    with pytest.raises(tech.TechError):
         rules.area("Metal9")
-    with pytest.raises(coefficients.TechError):
+    with pytest.raises(tech.TechError):
         rules.overlap("Metal2", "Poly")
-    with pytest.raises(coefficients.TechError):
+    with pytest.raises(tech.TechError):
         rules.side_overlap("Metal7", "Metal1")
 
 
 def test_missing_tech_file_fails(tmp_path):
-    with pytest.raises(coefficients.TechError):
-        coefficients.Coefficients(tmp_path / "none.tech")
+    with pytest.raises(tech.TechError):
+        tech.Coefficients(tmp_path / "none.tech")
 
 
 # -----------------------------------------------------------------------------
@@ -94,7 +95,7 @@ LARGE = ("LARGE", 30.0, 0.0, 70.0, 30.0)
 
 @pytest.mark.parametrize("order", [(SMALL, LARGE), (LARGE, SMALL)], ids=["small_first", "large_first"])
 def test_two_plates_take_area_and_perimeter(order):
-    rules = coefficients.read()
+    rules = tech.read()
     gds = _plates(BUILD / f"plates_{order[0][0].lower()}.gds", order)
     result = capacitance.extract(nets.extract(gds))
     assert not result.coupling
@@ -111,7 +112,7 @@ BESIDE = ("BESIDE", 11.0, -5.0, 31.0, 15.0)
 
 @pytest.mark.parametrize("order", [(NEAR, BESIDE), (BESIDE, NEAR)], ids=["near_first", "beside_first"])
 def test_facing_plates_couple_by_sidewall(order):
-    rules = coefficients.read()
+    rules = tech.read()
     gds = _plates(BUILD / f"facing_{order[0][0].lower()}.gds", order)
     result = capacitance.extract(nets.extract(gds))
     value, offset = rules.sidewall("Metal2")

@@ -8,10 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from agave_guard import kit
-from agave_guard import spice
-from agave_guard.spice import FigureError, read_figures
+from agave_guard import kit, spice
 from agave_guard.layout import draw, esd_diodes, esd_isolated
+from agave_guard.spice import FigureError, read_figures
 
 ROOT  = Path(__file__).resolve().parents[1]
 LIB   = ROOT / "benches" / "lib" / "idiodevss.lib"

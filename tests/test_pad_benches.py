@@ -9,8 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from agave_guard import kit
-from agave_guard import spice
+from agave_guard import kit, spice
 from agave_guard.analysis import pad_benches
 from agave_guard.spice import FigureError
 

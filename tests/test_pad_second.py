@@ -8,8 +8,8 @@ import pytest
 
 from agave_guard import spice
 from agave_guard.analysis import clamp_bound, pad_benches
-from agave_guard.spice import read_figures
 from agave_guard.sizing import pad
+from agave_guard.spice import read_figures
 
 ROOT     = Path(__file__).resolve().parents[1]
 IO_CELL  = ROOT / "cells" / "io_guard_esd.spice"

@@ -7,8 +7,8 @@ import math
 import pytest
 
 from agave_guard import spice
-from agave_guard.analysis import esd_figures
-from agave_guard.sizing import clamp, pad
+from agave_guard.analysis import pad_budget
+from agave_guard.sizing import clamp, esd_cards, pad, pad_runs
 
 
 def _choice(back, area, leak):
@@ -58,18 +58,18 @@ def _sweep(peak, at):
 
 @pytest.mark.parametrize("first, second, corner", [(250.0, 260.0, "b"), (260.0, 250.0, "a")])
 def test_worst_point_in_both_orders(first, second, corner):
-    worst = pad.worst_point({"a": _sweep(first, 5), "b": _sweep(second, 33)})
+    worst = pad_runs.worst_point({"a": _sweep(first, 5), "b": _sweep(second, 33)})
     assert worst[0] == corner and worst[2] == 260.0
     assert worst[1] == (0.5 if corner == "a" else 3.3)
 
 
 def test_worst_point_refuses_garbled_sweeps():
     with pytest.raises(ValueError, match="points"):
-        pad.worst_point({"a": [1.0, 2.0]})
+        pad_runs.worst_point({"a": [1.0, 2.0]})
     with pytest.raises(ValueError, match="not a number"):
-        pad.worst_point({"a": _sweep(math.nan, 3)})
+        pad_runs.worst_point({"a": _sweep(math.nan, 3)})
     with pytest.raises(ValueError, match="no capacitance"):
-        pad.worst_point({})
+        pad_runs.worst_point({})
 
 
 @pytest.mark.parametrize("ps, nd", [(6.0, 6.5), (6.5, 6.0)])
@@ -120,7 +120,7 @@ def test_missing_or_garbled_limits_fail(tmp_path):
 
 def test_missing_extraction_fails(tmp_path):
     with pytest.raises(ValueError, match="make extract"):
-        pad.cell_metal_ff("esd_vdd4_x1", folder=tmp_path)
+        pad_budget.cell_metal_ff("esd_vdd4_x1", folder=tmp_path)
 
 
 # -----------------------------------------------------------------------------
@@ -156,7 +156,7 @@ def test_cell_capacitance_at_zero_bias_against_hand(tmp_path):
     """The chosen cell at tt, pad at 0 V, 1 MHz: front junctions by hand within 10 %."""
     lim = pad.limits()
     tt = next(c for c in lim.corners if c[0] == "tt")
-    simulated = pad.capacitance(pad.VERSIONS[pad.CHOSEN], tt, tmp_path)["1mhz"][0]
+    simulated = pad_runs.capacitance(pad.VERSIONS[pad.CHOSEN], tt, tmp_path)["1mhz"][0]
     cell = pad.VERSIONS[pad.CHOSEN]
     hand = sum(pad.junction_ff(g.device, -tt[3], g.count) for g in cell.d_p1)
     hand += sum(pad.junction_ff(g.device, 0.0, g.count) for g in cell.d_n2)
@@ -166,8 +166,8 @@ def test_cell_capacitance_at_zero_bias_against_hand(tmp_path):
 def test_forward_drop_against_hand(tmp_path):
     """The backing group's drop at 27 C against the card's junction and series voltage."""
     cell = pad.VERSIONS[pad.CHOSEN]
-    simulated = pad.drops(cell, [27.0], tmp_path)[27.0]
-    hand = esd_figures.forward_voltage(cell.d_n1.device, clamp.peak_current(), cell.d_n1.count)
+    simulated = pad_runs.drops(cell, [27.0], tmp_path)[27.0]
+    hand = esd_cards.forward_voltage(cell.d_n1.device, clamp.peak_current(), cell.d_n1.count)
     assert simulated["D_N1"] == pytest.approx(hand, rel=1e-3)
 
 
@@ -175,7 +175,7 @@ def test_budget_sum_against_the_extracted_front(tmp_path):
     """The junction sweep plus the cells' PAD metal against a run with the extracted cells in front."""
     lim = pad.limits()
     cell = pad.VERSIONS[pad.CHOSEN]
-    worst, metal, _, _, _ = pad.capacitance_budget(cell, lim, tmp_path)
-    simulated = pad.metal_capacitance(cell, lim, tmp_path)
+    worst, metal, _, _, _ = pad_budget.capacitance_budget(cell, lim, tmp_path)
+    simulated = pad_budget.metal_capacitance(cell, lim, tmp_path)
     assert simulated[:2] == worst["1mhz"][:2]
     assert simulated[2] == pytest.approx(worst["1mhz"][2] + sum(metal.values()), rel=0.02)

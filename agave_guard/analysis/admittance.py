@@ -14,11 +14,10 @@ import lcapy
 import sympy
 from matplotlib.figure import Figure
 
-from agave_guard import kit
-from agave_guard import spice
+from agave_guard import kit, spice
 from agave_guard.analysis import pad_benches
-from agave_guard.spice import FigureError, read_figures
 from agave_guard.sizing import hand, pad
+from agave_guard.spice import FigureError, read_figures
 
 # three-way study grid
 FREQUENCIES_GHZ = (10, 14, 20)

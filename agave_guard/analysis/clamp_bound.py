@@ -6,11 +6,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from agave_guard import kit
-from agave_guard import spice
-from agave_guard.analysis import esd_figures, pad_benches
+from agave_guard import kit, spice
+from agave_guard.analysis import pad_benches
+from agave_guard.sizing import esd_cards
 from agave_guard.spice import FigureError, read_figures
-from agave_guard.sizing import pad
 
 ROOT     = Path(__file__).resolve().parents[2]
 LIMITS   = ROOT / "signoff" / "io_guard.limits.toml"
@@ -38,15 +37,15 @@ def group_voltage(devices, current, tolerance=1e-9):
     if not devices or current <= 0:
         raise ValueError("a group needs devices and a positive current")
     if len(devices) == 1:
-        return esd_figures.forward_voltage(devices[0], current)
+        return esd_cards.forward_voltage(devices[0], current)
     low, high = 0.0, 1.0
     first, rest = devices[0], devices[1:]
     while high - low > tolerance:
         share = (low + high) / 2
-        left = esd_figures.forward_voltage(first, share * current)
+        left = esd_cards.forward_voltage(first, share * current)
         right = group_voltage(rest, (1 - share) * current, tolerance)
         low, high = (share, high) if left < right else (low, share)
-    return esd_figures.forward_voltage(first, low * current)
+    return esd_cards.forward_voltage(first, low * current)
 
 
 def pd_hand(cell, current):

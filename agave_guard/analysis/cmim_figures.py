@@ -8,8 +8,8 @@ import re
 import sys
 
 from agave_guard import kit
-from agave_guard.spice import FigureError, print_rows, read_figures, run_log
 from agave_guard.sizing import primitives
+from agave_guard.spice import FigureError, print_rows, read_figures, run_log
 
 MISMATCH_LIBRARY = "capacitors_mod_mismatch.lib"
 

@@ -14,8 +14,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from agave_guard import kit
-from agave_guard import spice
+from agave_guard import kit, spice
 from agave_guard.spice import FigureError, read_figures
 
 ROOT         = Path(__file__).resolve().parents[2]

@@ -7,11 +7,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-from agave_guard import kit
-from agave_guard import spice
+from agave_guard import kit, spice
 from agave_guard.analysis import clamp_bound, pad_benches
+from agave_guard.sizing import clamp, pad
 from agave_guard.spice import FigureError, read_figures
-from agave_guard.sizing import clamp
 
 ROOT    = Path(__file__).resolve().parents[2]
 CASES   = ROOT / "tests" / "cases" / "faults"
@@ -84,7 +83,7 @@ def main(argv=None):
             print(f"v_rail_peak_ps_{case}_v = {rail[0]:.6g}   # {rail[1]}")
         slow = [c for c in clamp.locked()[0] if c.process == "ss"]
         table = clamp.simulate(Path(args.folder) / "mesd", slow)
-        for fingers in (clamp_bound.pad.MESD_FINGERS, clamp_bound.pad.MESD_FINGERS // 2):
+        for fingers in (pad.MESD_FINGERS, pad.MESD_FINGERS // 2):
             width = clamp.worst(table, fingers)
             print(f"v_mesd_{fingers}f_v = {width.volts:.6g}   # {width.corner}, 1.333 A, gate on the drain")
     except (ValueError, FileNotFoundError, RuntimeError, kit.KitError, spice.SpiceError, FigureError) as error:

@@ -10,12 +10,11 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from agave_guard import kit
-from agave_guard import spice
-from agave_guard.analysis import clamp_bound, pad_benches, pad_planted
-from agave_guard.spice import FigureError, read_figures
+from agave_guard import kit, spice
+from agave_guard.analysis import clamp_bound, pad_benches, pad_budget, pad_planted
 from agave_guard.circuits import netlist
 from agave_guard.sizing import pad, rc_triggers
+from agave_guard.spice import FigureError, read_figures
 
 ROOT        = Path(__file__).resolve().parents[2]
 RAIL_LIMITS = ROOT / "signoff" / "rail_clamp.limits.toml"
@@ -356,7 +355,7 @@ def main(argv=None):
     try:
         corners = pad_benches.corners(RAIL_LIMITS)
         rail_rows = binding(rows(RAIL_LIMITS))
-        rates = pad.area_rates()
+        rates = pad_budget.area_rates()
         judged, drops = [], {}
         for variant in rc_triggers.CANDIDATES:
             c, drop = candidate(variant, rail_rows, corners, args.folder, rates)

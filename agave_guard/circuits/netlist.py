@@ -4,8 +4,9 @@
 
 import re
 from dataclasses import dataclass
-from decimal import Decimal, InvalidOperation
 from pathlib import Path
+
+from agave_guard import spice
 
 # kit subcircuits: terminal count and the size parameters each must carry
 KIT_DEVICES = {
@@ -23,22 +24,6 @@ KIT_DEVICES = {
     "idiodevss_4kv": (3, ()),
 }
 
-# longest first, so that meg and mil are not read as milli
-SCALES = [
-    ("meg", Decimal("1e6")),
-    ("mil", Decimal("25.4e-6")),
-    ("t",   Decimal("1e12")),
-    ("g",   Decimal("1e9")),
-    ("k",   Decimal("1e3")),
-    ("m",   Decimal("1e-3")),
-    ("u",   Decimal("1e-6")),
-    ("µ",   Decimal("1e-6")),
-    ("n",   Decimal("1e-9")),
-    ("p",   Decimal("1e-12")),
-    ("f",   Decimal("1e-15")),
-]
-
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(.*)", re.IGNORECASE)
 NAME   = re.compile(r"[A-Za-z_][A-Za-z0-9_\[\]<>.:$#]*")
 
 
@@ -69,32 +54,10 @@ class Subcircuit:
 
 def value(text, where="value"):
     """A SPICE number with an optional scale suffix, in base units."""
-    bare = text.strip()
-    if len(bare) >= 2 and bare[0] == bare[-1] and bare[0] in "'\"":
-        bare = bare[1:-1].strip()
-    elif bare.startswith("{") and bare.endswith("}"):
-        bare = bare[1:-1].strip()
-
-    match = NUMBER.fullmatch(bare)
-    if not match:
-        raise NetlistError(f"{where}: {text!r} is not a number")
-    mantissa, suffix = match.groups()
-
-    # Trailing letters after a scale are ignored by SPICE, so 3.75meters reads as
-    # 3.75 milli. Any suffix other than one bare scale is refused here instead.
-    scale = Decimal(1)
-    if suffix:
-        for letters, factor in SCALES:
-            if suffix.lower() == letters:
-                scale = factor
-                break
-        else:
-            raise NetlistError(f"{where}: {text!r} has an unknown scale {suffix!r}")
-
     try:
-        return float(Decimal(mantissa) * scale)
-    except InvalidOperation as error:
-        raise NetlistError(f"{where}: {text!r} is not a number") from error
+        return spice.number(text, where)
+    except spice.NumberError as error:
+        raise NetlistError(str(error)) from None
 
 
 # -----------------------------------------------------------------------------

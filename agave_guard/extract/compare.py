@@ -5,8 +5,8 @@
 import math
 from dataclasses import dataclass, field
 
-from agave_guard.extract.capacitance import BODY
 from agave_guard.extract import ExtractionError
+from agave_guard.extract.capacitance import BODY
 
 TOLERANCE = 0.10     # relative, own against Magic
 FLOOR     = 0.05     # a part under this share of its net's total is shown, not judged

@@ -11,8 +11,8 @@ from pathlib import Path
 import klayout.db as db
 
 from agave_guard import kit
-from agave_guard.extract.capacitance import BODY, Capacitance
 from agave_guard.extract import ExtractionError
+from agave_guard.extract.capacitance import BODY, Capacitance
 
 TIMEOUT_S = 600
 DONE      = "AGAVE-MAGIC-DONE"

@@ -9,6 +9,7 @@ import klayout.db as db
 
 from agave_guard import kit
 from agave_guard.layout import draw, rings
+from agave_guard.sizing import primitives
 
 # Design rules used by the own wiring (SG13G2 layout rules)
 ISLAND_OVER_MIM  = 0.60    # MIM.c, drawn by the PCell
@@ -225,16 +226,13 @@ def gradient_error_pct(first, other, gradient_pct_mm=1.0):
 
 
 def main():
-    # imported here because the gallery writer imports this module
-    from agave_guard.layout import gallery
-    from agave_guard.sizing import primitives
-
     parser = argparse.ArgumentParser(description="group centroids of the drawn cap_cmim arrays")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args()
     for name in args.cells or list(primitives.CMIM_ARRAYS):
         array = primitives.CMIM_ARRAYS[name]
-        layout, top = gallery.build_cell(name)
+        layout = draw.new_layout()
+        top = build(layout, name, array)
         cx, cy = centre(array)
         groups = drawn_groups(layout, top)
         offsets = {}

@@ -168,10 +168,7 @@ def main(argv=None):
     except (ValueError, spice.SpiceError, spice.FigureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in rows:
-        print(f"{name} = {value:.6g}")
-    for line in words:
-        print(line)
+    spice.print_table(rows, words)
     for name, column in table.items():
         print(f"v_{name}_{args.fingers}f_v = {column[args.fingers]:.6g}")
     return 0

@@ -6,7 +6,7 @@ import argparse
 import sys
 from dataclasses import dataclass
 
-from agave_guard import kit
+from agave_guard import kit, spice
 from agave_guard.sizing import pad, rc_triggers, triggers
 from agave_guard.sizing.rc_triggers import Cap, Mos
 
@@ -119,8 +119,7 @@ def main(argv=None):
     except (ValueError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in rows:
-        print(f"{name} = {value:.6g}")
+    spice.print_table(rows)
     return 0
 
 

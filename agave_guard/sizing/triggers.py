@@ -9,9 +9,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from agave_guard import kit
-from agave_guard import spice
-from agave_guard.sizing import clamp, pad
+from agave_guard import kit, spice
+from agave_guard.sizing import clamp, pad, pad_runs
 
 ROOT        = Path(__file__).resolve().parents[2]
 FOLDER      = ROOT / "build" / "triggers"
@@ -310,11 +309,11 @@ def corner(name, corners):
 def budget(hot, cold, folder):
     """The string's leakage share and the clamp bound at both temperatures, from pad.py."""
     row_ua, vdd = leakage_row()
-    mesd = pad.mesd_leakage([pad.MESD_FINGERS], (hot.name, hot.process, hot.temp), vdd, folder)
+    mesd = pad_runs.mesd_leakage([pad.MESD_FINGERS], (hot.name, hot.process, hot.temp), vdd, folder)
     cell = pad.VERSIONS[pad.CHOSEN]
-    drops = pad.drops(cell, (cold.temp, hot.temp), folder)
+    drops = pad_runs.drops(cell, (cold.temp, hot.temp), folder)
     peak = pad.limits().pad_peak_v
-    bounds = {t: pad.clamp_bound(pad.mode_drops(group), peak) for t, group in drops.items()}
+    bounds = {t: pad.clamp_bound(pad_runs.mode_drops(group), peak) for t, group in drops.items()}
     _, rail_peak = clamp.locked()
     return Budget(vdd, row_ua, mesd[pad.MESD_FINGERS], bounds[cold.temp], bounds[hot.temp], rail_peak)
 
@@ -400,10 +399,7 @@ def main(argv=None):
     except (ValueError, kit.KitError, spice.SpiceError, spice.FigureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    for line in words:
-        print(line)
+    spice.print_table(figures, words)
     return 0
 
 

@@ -1,5 +1,5 @@
 # =============================================================================
-# probe.py : one bare kit ESD PCell with port labels
+# esd_probe.py : one bare kit ESD PCell with port labels
 # =============================================================================
 
 from pathlib import Path
@@ -8,7 +8,6 @@ import klayout.db as db
 
 from agave_guard import kit
 from agave_guard.layout import draw
-from agave_guard.extract import ExtractionError
 
 ROLES = ("VDD", "PAD", "VSS")
 
@@ -30,7 +29,7 @@ def write(model, folder):
     top = layout.create_cell(name)
     device = layout.create_cell("esd", library.name(), {"model": model})
     if device is None:
-        raise ExtractionError(f"SG13_dev did not draw esd {model}")
+        raise ValueError(f"SG13_dev did not draw esd {model}")
     top.insert(db.CellInstArray(device.cell_index(), db.Trans()))
     canvas = draw.Canvas(layout, top)
 
@@ -41,7 +40,7 @@ def write(model, folder):
 
     combs, ring = pins("Metal2.pin"), pins("Metal1.pin")
     if len(combs) != 2 or len(ring) != 1:
-        raise ExtractionError(f"esd {model} drew {len(combs)} Metal2 and {len(ring)} Metal1 pins, expected 2 and 1")
+        raise ValueError(f"esd {model} drew {len(combs)} Metal2 and {len(ring)} Metal1 pins, expected 2 and 1")
     for role, box, metal in (("PAD", combs[0], "Metal2"), (comb_role(model), combs[1], "Metal2"),
                              (ring_role(model), ring[0], "Metal1")):
         um = [value * draw.DBU for value in (box.left, box.bottom, box.right, box.top)]
@@ -54,7 +53,7 @@ def write(model, folder):
     options.write_context_info = False
     layout.write(str(gds), options)
     schematic = folder / f"{name}.spice"
-    schematic.write_text(f"* {name}: one bare kit {model}, written by agave_guard.extract.probe\n"
+    schematic.write_text(f"* {name}: one bare kit {model}, written by agave_guard.layout.esd_probe\n"
                          f".subckt {name} {' '.join(ROLES)}\n"
                          f"X1 {' '.join(ROLES)} {model}\n"
                          f".ends {name}\n")

@@ -42,16 +42,22 @@ failure is on the list of open items in `signoff/pending`, and such a run is not
 
 ## 3. Contents
 
-The repository is laid out as follows.
+The repository is laid out as follows. The package's imports run one way, bottom to top: kit.py,
+tech.py and spice.py; sizing/; layout/, circuits/ and extract/, which never import each other; blocks/
+and checks/; analysis/, which nothing imports. `tests/test_imports.py` holds that order and refuses a
+circle.
 
 | path | holds |
 |------|-------|
 | `agave_guard/kit.py` | kit paths, layer numbers read from the kit's sg13g2.lyp, the SG13_dev loader |
-| `agave_guard/layout/` | tap rings, antenna-diode strips, rppd strings, hv MOS arrays, cap_cmim arrays, ESD diode arrays and the gallery writer |
+| `agave_guard/tech.py` | the kit's Magic extract tech and ITF interconnect values, read |
+| `agave_guard/spice.py` | the ngspice runner, the strict `name = number` reader and the SPICE number reader |
+| `agave_guard/sizing/` | gallery sizes, hand figures from the kit's model files and ESD cards, the MESD width, the pad cell's versions and sizing decks, the diode-string window and the trigger sizes |
+| `agave_guard/layout/` | tap rings, antenna-diode strips, rppd strings, hv MOS arrays, cap_cmim arrays, ESD diode arrays, the bare ESD probe and the gallery writer |
 | `agave_guard/circuits/` | Hdl21 generators of the gallery, pad_guard, io_guard and the five rail_clamp candidates, and a strict netlist reader |
-| `agave_guard/sizing/` | gallery sizes, hand figures from the kit's model and interconnect files, the MESD width, the pad cell, the diode-string window and the trigger sizes (`make sizing`) |
-| `agave_guard/analysis/` | bench figures against hand values, HBM source figures, the pad bench runner, the clamp-bound runs, the admittance study of equations (2.2) and (2.3), the trigger comparison, an ngspice runner |
 | `agave_guard/extract/` | own extraction of the cells that hold kit ESD diodes (`make extract`), and its comparison with Magic |
+| `agave_guard/blocks/`, `agave_guard/checks/` | the block layouts and the ring check, not built yet |
+| `agave_guard/analysis/` | bench figures against hand values, HBM source figures, the pad bench runner, the pad budget report (`make sizing`), the clamp-bound runs, the admittance study of equations (2.2) and (2.3), the trigger comparison |
 | `cells/` | generated SPICE schematics, each naming its generator in its first line |
 | `benches/` | ngspice decks of the pad, rail and gallery rows, with the HBM source and the model of the isolated diodevss in `benches/lib/` |
 | `signoff/` | configurations, the locked limits and the open items |

@@ -30,8 +30,9 @@ Every instance is repeated, and no own subcircuit carries m=.
 
 ### 2.1 Method
 
-`make sizing` runs `python -m agave_guard.sizing.pad`, which simulates each budget term on the kit's
-models and prints the hand budget that set each size. The figures of this section are its output on
+`make sizing` runs `python -m agave_guard.analysis.pad_budget`, which simulates each budget term on the
+kit's models and prints the hand budget that set each size. The versions are in
+`agave_guard/sizing/pad.py` and the decks in `agave_guard/sizing/pad_runs.py`. The figures of this section are its output on
 commit 9e8e2b9, and the same figures stand in the CI log of commit a6b0614.
 
 - Forward drops. Each diode group is forced to 1.333 A on its own at -40 and 125 C. The sum of the front
@@ -154,7 +155,7 @@ The probe meets every row on its schematic, but the gallery cells' metal puts it
 431.9 fF by hand (section 2.2). The antenna strips are the recorded attempts of the pad-peak rows.
 `strips_thesis` is the thesis's largest diode, 60 x 1.9 um, on all four places with 100 Ohm.
 `strips_300f` is one minimum-width strip of 0.48 x 250 um on each place, the longest whose front holds
-300 fF at 1 MHz with its Metal1 by hand (297.6 fF, `sizing/pad.py --version strips_300f`). Their series
+300 fF at 1 MHz with its Metal1 by hand (297.6 fF, `analysis/pad_budget.py --version strips_300f`). Their series
 resistance of about 800 Ohm takes the pad to about 700 V, 70 times the limit, so these rows stay pending
 under each variant with the figures above. At schematic level the N-side strip is a plain dantenna with
 its anode on Y, since its isolated p-well only adds a junction on Y.
