@@ -142,6 +142,15 @@ def io_text(version, drive, command):
                         {"pad_guard": PORTS, "io_guard": PORTS})
 
 
+def write_cells(netlists, out):
+    """Write each (file stem, text) to out as stem.spice and print its path."""
+    for stem, text in netlists:
+        path = Path(out) / f"{stem}.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(path)
+
+
 def variants():
     """(file stem, kind, version, drive) of every schematic written to cells/."""
     rows = [(f"pad_guard_{version}", "pad", version, None) for version in pad.VERSIONS]
@@ -156,12 +165,8 @@ def main():
     args = parser.parse_args()
 
     command = f"{COMMAND} --out {args.out}"
-    for stem, kind, version, drive in variants():
-        text = pad_text(version, command) if kind == "pad" else io_text(version, drive, command)
-        path = Path(args.out) / f"{stem}.spice"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-        print(path)
+    write_cells(((stem, pad_text(version, command) if kind == "pad" else io_text(version, drive, command))
+                 for stem, kind, version, drive in variants()), args.out)
 
 
 if __name__ == "__main__":

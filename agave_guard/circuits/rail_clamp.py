@@ -3,14 +3,13 @@
 # =============================================================================
 
 import argparse
-from pathlib import Path
 
 import hdl21 as h
 
 from agave_guard.circuits import level_triggers
 from agave_guard.circuits.clamp_parts import cap, nmos, pmos, resistor, signals
 from agave_guard.circuits.devices import diodevss_4kv
-from agave_guard.circuits.pad_guard import netlist_text, pad_cell
+from agave_guard.circuits.pad_guard import netlist_text, pad_cell, write_cells
 from agave_guard.sizing import pad, rc_triggers
 
 COMMAND  = "python -m agave_guard.circuits.rail_clamp"
@@ -132,12 +131,8 @@ def main():
     args = parser.parse_args()
 
     command = f"{COMMAND} --out {args.out}"
-    for stem, kind, variant in variants():
-        text = clamp_text(variant, command) if kind == "clamp" else io_text(variant, command)
-        path = Path(args.out) / f"{stem}.spice"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-        print(path)
+    write_cells(((stem, clamp_text(variant, command) if kind == "clamp" else io_text(variant, command))
+                 for stem, kind, variant in variants()), args.out)
 
 
 if __name__ == "__main__":
