@@ -47,12 +47,14 @@ netlists: $(VENV_HDL21)/.done
 
 gds: $(VENV)/.done
 	$(PY) -m agave_guard.layout.gallery --out build/gds
+	$(PY) -m agave_guard.blocks.pad_guard --out build/gds
 
 # own extraction of the cells Magic cannot extract (kit ESD diodes)
 ESD_CELLS = $(shell $(PY) -c 'from agave_guard.sizing import primitives; print(*primitives.ESD_ARRAYS)')
 
 extract: gds netlists
 	@set -e; for cell in $(ESD_CELLS); do $(PY) -m agave_guard.extract $$cell; done
+	$(PY) -m agave_guard.extract pad_guard --schematic cells/pad_guard_esd.spice
 
 figures: gds
 	$(PY) -m agave_guard.layout.render build/gds/dpant_w20.gds doc/dpant_w20.png
@@ -68,6 +70,7 @@ sizing: gds extract
 	$(PY) -m agave_guard.sizing.clamp
 	$(PY) -m agave_guard.analysis.pad_budget
 	$(PY) -m agave_guard.analysis.pad_budget --version strips_300f
+	$(PY) -m agave_guard.analysis.pad_layout
 	$(PY) -m agave_guard.sizing.triggers
 	$(PY) -m agave_guard.sizing.level_triggers
 
@@ -89,12 +92,14 @@ dn2: $(VENV)/.done netlists
 study: gds netlists extract
 	@mkdir -p build/study; : > build/study/verdicts.txt
 	@set -e; for variant in $(STUDY_PAD); do \
-	    signoff run signoff/pad_guard.toml -D variant=$$variant > build/study/pad_guard-$$variant.txt ; \
+	    signoff run signoff/pad_guard_versions.toml -D variant=$$variant > build/study/pad_guard-$$variant.txt ; \
 	    tail -n 1 build/study/pad_guard-$$variant.txt | tee -a build/study/verdicts.txt; done
 	@set -e; for variant in $(STUDY_IO); do \
 	    signoff run signoff/io_guard.toml -D variant=$$variant > build/study/io_guard-$$variant.txt ; \
 	    tail -n 1 build/study/io_guard-$$variant.txt | tee -a build/study/verdicts.txt; done
 	$(PY) -m agave_guard.analysis.pad_planted > build/study/planted.txt && cat build/study/planted.txt
+	$(PY) -m agave_guard.analysis.pad_wiring --folder build/study/wiring > build/study/wiring.txt \
+	    && cat build/study/wiring.txt
 	$(PY) -m agave_guard.analysis.clamp_bound > build/study/clamp_bound.txt && cat build/study/clamp_bound.txt
 	$(PY) -m agave_guard.analysis.admittance --folder build/study/admittance --plot build/study/admittance_r.png \
 	    > build/study/admittance.txt && cat build/study/admittance.txt

@@ -20,6 +20,8 @@ def main(argv=None):
     parser.add_argument("--no-resistance", action="store_true", help="keep every net whole")
     parser.add_argument("--compare", action="store_true", help="also run Magic and print the per-net table")
     parser.add_argument("--tolerance", type=float, default=compare.TOLERANCE)
+    parser.add_argument("--at-least", action="append", default=[], metavar="NET",
+                        help="with --compare: NET's total and ground may not fall below Magic's")
     args = parser.parse_args(argv)
 
     cell = args.cell
@@ -42,7 +44,8 @@ def main(argv=None):
     if args.compare:
         start = time.monotonic()
         reference = magic.named(magic.run(gds, cell, folder / "magic"), extraction.nets)
-        result = compare.compare(extraction.capacitance.folded(), reference, tolerance=args.tolerance)
+        result = compare.compare(extraction.capacitance.folded(), reference, tolerance=args.tolerance,
+                                 at_least=args.at_least)
         print(result.table())
         print(f"Magic {reference.wiring() * 1e15:.2f} fF, {time.monotonic() - start:.1f} s")
         if result.misses:

@@ -14,6 +14,8 @@ from agave_guard.extract import ExtractionError
 AF          = 1e-18
 TWO_OVER_PI = 2.0 / math.pi
 BODY        = "(device body)"
+WELL        = "NWell"
+PWELL       = "PWell"       # isolated p-well, a net of its own over nBuLay
 
 
 # -----------------------------------------------------------------------------
@@ -150,6 +152,51 @@ def _visible(pieces, covered):
 def _spread(rate, near, far):
     """Share of an edge's fringe that lands between two distances from it."""
     return TWO_OVER_PI * (math.atan(rate * far) - math.atan(rate * near))
+
+
+# -----------------------------------------------------------------------------
+# Rules with the isolated p-well
+# -----------------------------------------------------------------------------
+
+class _Rules:
+    """The kit's rules, with the isolated p-well as a conductor on the well plane.
+
+    The extract tech gives the pwell type exactly the substrate's area and
+    perimeter values, and Magic puts a p-well over nBuLay on its own node. So
+    a layer over the isolated p-well couples to that well's net by the
+    substrate values, where the tech itself knows pwell only as the substrate.
+    """
+
+    def __init__(self, rules):
+        self.rules = rules
+        self.halo = rules.halo
+
+    def sources(self):
+        return self.rules.sources()
+
+    def conductors(self):
+        return sorted(self.rules.conductors() + [PWELL], key=self.level)
+
+    def level(self, layer):
+        return self.rules.level(WELL if layer == PWELL else layer)
+
+    def area(self, layer):
+        return self.rules.area(layer)
+
+    def perimeter(self, layer):
+        return self.rules.perimeter(layer)
+
+    def sidewall(self, layer):
+        return self.rules.sidewall(layer)
+
+    def overlap(self, upper, lower):
+        return self.rules.area(upper) if lower == PWELL else self.rules.overlap(upper, lower)
+
+    def side_overlap(self, edge, other):
+        return self.rules.perimeter(edge) if other == PWELL else self.rules.side_overlap(edge, other)
+
+    def fringe_rate(self, layer, other=None):
+        return self.rules.fringe_rate(layer, None if other == PWELL else other)
 
 
 # -----------------------------------------------------------------------------
@@ -304,7 +351,7 @@ def extract(nets, rules=None, double_shield=False):
     net where a nearer layer already shields it, so it counts that shielding
     twice; double_shield=True does the same, for comparison with Magic only.
     """
-    rules = rules or tech.read()
+    rules = _Rules(rules or tech.read())
     extractor = _Extractor(nets, rules, double_shield)
     for layer in rules.sources():
         if layer in extractor.layers:

@@ -18,23 +18,27 @@ TIMEOUT_S = 600
 # Terminals of each element letter in the deck's netlist, in its written
 # order (the klayout device class order), and the kit subcircuit's order.
 KINDS = {
-    "diodevdd": ("D", ("C", "B", "E"), ("B", "E", "C")),
-    "diodevss": ("D", ("C", "B", "E"), ("C", "E", "B")),
-    "antenna":  ("D", ("A", "C"),      ("A", "C")),
-    "res":      ("R", ("A", "B", "W"), ("A", "B", "W")),
+    "diodevdd":  ("D", ("C", "B", "E"), ("B", "E", "C")),
+    "diodevss":  ("D", ("C", "B", "E"), ("C", "E", "B")),
+    "idiodevss": ("D", ("C", "B", "E"), ("C", "B", "E")),
+    "antenna":   ("D", ("A", "C"),      ("A", "C")),
+    "res":       ("R", ("A", "B", "W"), ("A", "B", "W")),
 }
 MODELS = {
-    "diodevdd_2kv": "diodevdd", "diodevdd_4kv": "diodevdd",
-    "diodevss_2kv": "diodevss", "diodevss_4kv": "diodevss",
-    "dantenna":     "antenna",  "dpantenna":    "antenna",
-    "rppd":         "res",      "rsil":         "res",      "rhigh": "res",
+    "diodevdd_2kv":  "diodevdd",  "diodevdd_4kv":  "diodevdd",
+    "diodevss_2kv":  "diodevss",  "diodevss_4kv":  "diodevss",
+    "idiodevss_2kv": "idiodevss", "idiodevss_4kv": "idiodevss",
+    "dantenna":      "antenna",   "dpantenna":     "antenna",
+    "rppd":          "res",       "rsil":          "res",      "rhigh": "res",
 }
 
 # Diffusion under an ESD diode's contacts, by terminal (the deck's derivations)
 ESD_DIFFUSION = {
-    "diodevdd": {"E": "pdiff_well", "B": "ntap", "C": "ptap"},
-    "diodevss": {"E": "ndiff_field", "B": "ptap", "C": "ntap"},
+    "diodevdd":  {"E": "pdiff_well",     "B": "ntap",          "C": "ptap"},
+    "diodevss":  {"E": "ndiff_field",    "B": "ptap",          "C": "ntap"},
+    "idiodevss": {"E": "ndiff_isolated", "B": "ptap_isolated", "C": "ntap"},
 }
+ISOLATED    = ("idiodevss",)    # families drawn over nBuLay
 ESD_STRIPES = {1: "2kv", 2: "4kv"}
 
 
@@ -206,6 +210,10 @@ def _esd_outline(nets, polygon):
     if len(families) != 1:
         raise ExtractionError(f"esd outline at {polygon.bbox()} holds no single diode emitter")
     family = families[0]
+    buried = not (nets.buried & region).is_empty()
+    if buried != (family in ISOLATED):
+        where = "over" if buried else "off"
+        raise ExtractionError(f"esd outline at {polygon.bbox()} holds a {family} emitter {where} nBuLay")
     count = stripes[ESD_DIFFUSION[family]["E"]].count()
     if count not in ESD_STRIPES:
         raise ExtractionError(f"esd outline at {polygon.bbox()} holds {count} emitter stripes")

@@ -26,7 +26,7 @@ MAGIC_TYPES = {
     "m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4", "m5": "Metal5",
     "m6": "TopMetal1", "m7": "TopMetal2",
     "p": "GatPoly", "poly": "GatPoly", "pres": BODY, "nres": BODY, "xres": BODY,
-    "nw": "NWell", "nwell": "NWell",
+    "nw": "NWell", "nwell": "NWell", "pw": "PWell", "pwell": "PWell",
     "pdif": "Activ", "ndif": "Activ", "pdiff": "Activ", "ndiff": "Activ",
     "psd": "Activ", "nsd": "Activ", "ppd": "Activ", "nnd": "Activ",
     "ptap": "Activ", "ntap": "Activ",

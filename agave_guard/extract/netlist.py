@@ -6,8 +6,13 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from agave_guard.extract import capacitance, devices, nets, resistance
+import numpy as np
+
+from agave_guard.extract import capacitance, devices, names, nets, resistance
 from agave_guard.extract import ExtractionError
+
+ROOT        = Path(__file__).resolve().parents[2]
+OWN_DEVICES = {"idiodevss_4kv": ROOT / "benches" / "lib" / "idiodevss.lib"}
 
 GROUND    = "0"
 SUBSTRATE = "* substrate:"
@@ -24,14 +29,15 @@ class CellExtraction:
     capacitance: capacitance.Capacitance
     resistors: dict = field(default_factory=dict)     # net -> [(node_a, node_b, ohms)]
     nodes: dict = field(default_factory=dict)         # (device, terminal) -> node
+    lumps: dict = field(default_factory=dict)         # net without a pin -> node of its capacitance
 
 
 # -----------------------------------------------------------------------------
-# Schematic ports
+# Schematic
 # -----------------------------------------------------------------------------
 
-def schematic_ports(path, cell):
-    """Port order of a cell in its SPICE schematic, continuation lines included."""
+def _statements(path):
+    """Lines of a SPICE file with their continuation lines joined, comments left out."""
     path = Path(path)
     if not path.is_file():
         raise ExtractionError(f"schematic missing: {path}")
@@ -42,7 +48,12 @@ def schematic_ports(path, cell):
             lines[-1] += " " + text[1:]
         elif text and not text.startswith("*"):
             lines.append(text)
-    for line in lines:
+    return lines
+
+
+def schematic_ports(path, cell):
+    """Port order of a cell in its SPICE schematic, continuation lines included."""
+    for line in _statements(path):
         words = line.split()
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
             ports = [word for word in words[2:] if "=" not in word]
@@ -50,6 +61,47 @@ def schematic_ports(path, cell):
                 raise ExtractionError(f"subcircuit {cell} in {path} has no ports")
             return ports
     raise ExtractionError(f"{path} holds no subcircuit {cell}")
+
+
+def _count(params, line):
+    text = params.get("m", "1").strip("'\"")
+    try:
+        value = float(text)
+    except ValueError:
+        raise ExtractionError(f"unreadable multiplier {text!r} in schematic line: {line}") from None
+    if value < 1 or value != int(value):
+        raise ExtractionError(f"multiplier {text} is no whole count in schematic line: {line}")
+    return int(value)
+
+
+def schematic_devices(path, cell):
+    """Kit devices of a cell in its SPICE schematic, nets in the kit's terminal order."""
+    found, inside, seen = [], False, False
+    for line in _statements(path):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            seen = seen or inside
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or keyword.startswith("."):
+            continue
+        positional = [word for word in words if "=" not in word]
+        params = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        model = positional[-1]
+        if keyword[0] != "x" or len(positional) < 3 or model not in devices.MODELS:
+            raise ExtractionError(f"no kit device of the own extraction in schematic line: {line}")
+        nets = positional[1:-1]
+        terminals = devices.KINDS[devices.MODELS[model]][2]
+        if len(nets) != len(terminals):
+            raise ExtractionError(f"{model} wants {len(terminals)} nets in schematic line: {line}")
+        found.append(names.Instance(words[0], model, nets, _count(params, line)))
+    if not seen:
+        raise ExtractionError(f"{path} holds no subcircuit {cell}")
+    return found
 
 
 # -----------------------------------------------------------------------------
@@ -61,19 +113,50 @@ def _node(net, device):
 
 
 def _hbm_nets(extraction):
-    names = list(extraction.ports)
+    """Ports, and the substrate where a device contact lies on it."""
+    found = list(extraction.ports)
     substrate = extraction.nets.substrate
-    if substrate and substrate not in names:
-        names.append(substrate)
-    return names
+    reached = any(device.own.get(term) == substrate
+                  for device in extraction.devices for term in device.contacts)
+    if substrate and substrate not in found and reached:
+        found.append(substrate)
+    return found
+
+
+def _inner_nets(extraction, hbm):
+    """Other nets, not the substrate, with device contacts on two or more devices."""
+    owners = {}
+    for device in extraction.devices:
+        for term in device.contacts:
+            owners.setdefault(device.own[term], set()).add(device.name)
+    return [net for net in extraction.nets.names()
+            if net not in hbm and net != extraction.nets.substrate and len(owners.get(net, ())) >= 2]
+
+
+def _central(resistors):
+    """Node with the least summed effective resistance to the other nodes of a network."""
+    nodes = sorted({node for a, b, _ in resistors for node in (a, b)})
+    index = {node: i for i, node in enumerate(nodes)}
+    laplacian = np.zeros((len(nodes), len(nodes)))
+    for a, b, ohms in resistors:
+        i, j = index[a], index[b]
+        laplacian[i, i] += 1 / ohms
+        laplacian[j, j] += 1 / ohms
+        laplacian[i, j] -= 1 / ohms
+        laplacian[j, i] -= 1 / ohms
+    inverse = np.linalg.pinv(laplacian)
+    diagonal = np.diag(inverse)
+    effective = diagonal[:, None] + diagonal[None, :] - 2 * inverse
+    return nodes[int(np.argmin(effective.sum(axis=1)))]
 
 
 def _resistance(extraction, grid):
     layout = extraction.nets
     reach = round(grid / layout.dbu)
-    for net in _hbm_nets(extraction):
-        pin_layer, pin = layout.pin(net)
-        terminals = {net: (pin_layer, pin)}
+    hbm = _hbm_nets(extraction)
+    for net in hbm + _inner_nets(extraction, hbm):
+        pin_layer, pin = layout.pin(net) if net in hbm else (None, None)
+        terminals = {net: (pin_layer, pin)} if pin is not None else {}
         for device in extraction.devices:
             for term, own in device.own.items():
                 if own != net or term not in device.contacts:
@@ -99,15 +182,23 @@ def _resistance(extraction, grid):
                 vias[name] = (lower, upper, region)
         extraction.resistors[net] = resistance.reduce(layers, vias, terminals, grid)
 
+        # A net without a pin has no node of its own name, so its capacitance
+        # goes to its most central device node to keep every node tied.
+        if pin is None:
+            extraction.lumps[net] = _central(extraction.resistors[net])
+
 
 def extract(cell, gds, schematic, folder, with_resistance=True, grid=0.25):
-    """Devices, capacitance and HBM-path resistance of a cell's layout."""
+    """Devices, capacitance and HBM-path resistance of a cell's layout, nets named as the schematic's."""
     layout = nets.extract(gds, cell)
     ports = schematic_ports(schematic, cell)
     missing = [port for port in ports if port not in layout.shapes]
     if missing:
         raise ExtractionError(f"{cell}: no labelled net for ports {missing}")
     found = devices.extract(gds, cell, layout, Path(folder) / "deck")
+    if names.unnamed(layout, found):
+        renames = names.match(layout, found, schematic_devices(schematic, cell), schematic)
+        names.apply(layout, found, renames)
     extraction = CellExtraction(cell, ports, layout, found, capacitance.extract(layout))
     if with_resistance:
         _resistance(extraction, grid)
@@ -150,22 +241,48 @@ def lines(extraction, command):
             text.append(f"R{count} {a} {b} {ohms:.6g}")
 
     count = 0
+    lump = extraction.lumps
     for net, value in sorted(cap.ground.items()):
         if value:
             count += 1
-            text.append(f"C{count} {net} {ground} {_farads(value)}")
+            text.append(f"C{count} {lump.get(net, net)} {ground} {_farads(value)}")
     for (a, b), value in sorted(cap.coupling.items()):
         if value:
             count += 1
-            text.append(f"C{count} {a} {b} {_farads(value)}")
+            text.append(f"C{count} {lump.get(a, a)} {lump.get(b, b)} {_farads(value)}")
     if cap.body:
         text.append("* coupling to resistor bodies, lumped to the substrate")
         for net, value in sorted(cap.body.items()):
             if value:
                 count += 1
-                text.append(f"C{count} {net} {ground} {_farads(value)}")
+                text.append(f"C{count} {lump.get(net, net)} {ground} {_farads(value)}")
     text.append(f".ends {extraction.cell}")
+
+    # the project's own device subcircuits, which the kit does not hold
+    used = sorted({device.model for device in extraction.devices if device.model in OWN_DEVICES})
+    for model in used:
+        text.append(f"* {model} copied from {OWN_DEVICES[model].relative_to(ROOT)}")
+        text += own_subcircuit(model)
     return text
+
+
+def own_subcircuit(model):
+    """The lines of one own device subcircuit, from its library file."""
+    path = OWN_DEVICES[model]
+    if not path.is_file():
+        raise ExtractionError(f"library of {model} missing: {path}")
+    found, inside = [], False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] and words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == model
+        if inside:
+            found.append(line)
+            if words and words[0].lower() == ".ends":
+                inside = False
+    if not found or not found[-1].lower().startswith(".ends"):
+        raise ExtractionError(f"{path} holds no whole subcircuit {model}")
+    return found
 
 
 def write(extraction, path, command):
@@ -187,11 +304,12 @@ def _value(text, line):
 
 
 def read_capacitance(path):
-    """Capacitors of an own netlist by net, each resistor network joined to its port."""
+    """Capacitors of an own netlist by net, each resistor network joined to its port or net name."""
     path = Path(path)
     if not path.is_file():
         raise ExtractionError(f"netlist missing: {path}")
     substrate, ports, resistors, capacitors = None, None, [], []
+    own, ended = None, False
     for line in path.read_text().splitlines():
         text = line.strip()
         if text.startswith(SUBSTRATE):
@@ -201,9 +319,21 @@ def read_capacitance(path):
             continue
         words = text.split()
         head = words[0][0].upper()
+
+        # own device subcircuits after the cell are skipped whole
+        if ended:
+            if own is None and words[0].lower() == ".subckt" and len(words) > 1 and words[1] in OWN_DEVICES:
+                own = words[1]
+            elif own is not None and words[0].lower() == ".ends":
+                own = None
+            elif own is None:
+                raise ExtractionError(f"line after the cell's .ends in {path}: {line}")
+            continue
         if words[0].lower() == ".subckt":
             ports = words[2:]
-        elif words[0].lower() == ".ends" or head == "X":
+        elif words[0].lower() == ".ends":
+            ended = True
+        elif head == "X":
             continue
         elif head in "RC" and len(words) == 4:
             (resistors if head == "R" else capacitors).append((words[1], words[2], _value(words[3], line)))
@@ -230,9 +360,31 @@ def read_capacitance(path):
             parent[rb] = ra
         else:
             parent[ra] = rb
+
+    # a network without a port takes the net name of its NET_DEVICE nodes
+    members = {}
+    for node in parent:
+        members.setdefault(root(node), set()).add(node)
+    named = {}
+    for top, group in members.items():
+        group.add(top)
+        if top in ports:
+            named[top] = top
+            continue
+        found = {node.rsplit("_", 1)[0] for node in group}
+        if len(found) != 1:
+            found = {node for node in group if all(other.startswith(node + "_") for other in group - {node})}
+        if len(found) != 1:
+            raise ExtractionError(f"wiring resistors join nodes {sorted(group)} of no one net in {path}")
+        named[top] = found.pop()
+
+    def net(node):
+        top = root(node)
+        return named.get(top, top)
+
     result = capacitance.Capacitance(substrate=None if substrate == GROUND else substrate)
     for a, b, farads in capacitors:
-        a, b = root(a), root(b)
+        a, b = net(a), net(b)
         if a == b:
             raise ExtractionError(f"capacitor across one net {a} in {path}")
         if GROUND in (a, b):

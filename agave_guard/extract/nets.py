@@ -33,6 +33,7 @@ class Nets:
     substrate: str = None                             # net tied to the substrate
     diffusion: dict = field(default_factory=dict)     # kind -> Region of every net
     bodies: dict = field(default_factory=dict)        # layer -> Region of device bodies
+    buried: db.Region = field(default_factory=db.Region)  # nBuLay, flat
     outlines: dict = field(default_factory=dict)      # device kind -> [Polygon]
     layout_regions: dict = field(default_factory=dict)  # "Metal1.pin" -> Region
 
@@ -69,7 +70,10 @@ def _read(gds, cell):
     if not path.is_file():
         raise ExtractionError(f"GDS missing: {path}")
     layout = db.Layout()
-    layout.read(str(path))
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ExtractionError(f"unreadable GDS {path}: {error}") from None
     if cell is None:
         tops = layout.top_cells()
         if len(tops) != 1:
@@ -80,6 +84,34 @@ def _read(gds, cell):
         if top is None:
             raise ExtractionError(f"{path} holds no cell named {cell!r}")
     return layout, top
+
+
+def _kinds(nwell, nbulay, activ, psd, poly):
+    """Diffusion kinds and the isolated p-well, for the connectivity and the flat view alike.
+
+    The isolated p-well is a hole of an n-well ring over nBuLay (the deck's
+    iso_pwell). A hole only partly over nBuLay is refused, because its p-well
+    would reach the substrate beside the buried layer.
+    """
+    holes = nwell.holes() - nwell
+    partial = holes.interacting(nbulay) - nbulay
+    if not partial.is_empty():
+        raise ExtractionError(f"n-well hole at {partial.bbox()} lies only partly over nBuLay")
+    isolated = holes & nbulay
+    diff = activ - poly
+    pdiff = diff & psd
+    ndiff = diff - psd
+    field_pdiff = pdiff - nwell
+    field_ndiff = ndiff - nwell
+    kinds = {
+        "ptap":           field_pdiff - isolated,
+        "ptap_isolated":  field_pdiff & isolated,
+        "ntap":           ndiff & nwell,
+        "pdiff_well":     pdiff & nwell,
+        "ndiff_field":    field_ndiff - isolated,
+        "ndiff_isolated": field_ndiff & isolated,
+    }
+    return kinds, isolated
 
 
 def extract(gds, cell=None):
@@ -95,6 +127,7 @@ def extract(gds, cell=None):
 
     # drawn layers
     nwell = drawn("NWell.drawing")
+    nbulay = drawn("nBuLay.drawing")
     activ = drawn("Activ.drawing")
     psd = drawn("pSD.drawing")
     poly = drawn("GatPoly.drawing")
@@ -105,25 +138,20 @@ def extract(gds, cell=None):
     texts = {name: text(f"{name}.text") for name in METALS}
     nwell_text = text("NWell.text")
 
-    # diffusion and poly left as wiring
-    diff = activ - poly
-    pdiff = diff & psd
-    ndiff = diff - psd
-    kinds = {
-        "ptap":        pdiff - nwell,
-        "ntap":        ndiff & nwell,
-        "pdiff_well":  pdiff & nwell,
-        "ndiff_field": ndiff - nwell,
-    }
+    # diffusion, isolated p-well and poly left as wiring
+    kinds, isolated = _kinds(nwell, nbulay, activ, psd, poly)
     poly_wire = poly - activ - polyres
     for name, region in kinds.items():
         l2n.register(region, name)
+    l2n.register(isolated, "pwell_isolated")
     l2n.register(poly_wire, "poly_wire")
 
     # connectivity
     l2n.connect(nwell)
     l2n.connect(nwell, kinds["ntap"])
     l2n.connect(nwell, nwell_text)
+    l2n.connect(isolated)
+    l2n.connect(isolated, kinds["ptap_isolated"])
     for region in kinds.values():
         l2n.connect(region)
         l2n.connect(region, cont)
@@ -146,7 +174,7 @@ def extract(gds, cell=None):
         raise ExtractionError(f"klayout found no circuit for {top.name}")
 
     # shapes by net
-    layers = {"NWell": nwell, "GatPoly": poly_wire, "Cont": cont, **metals, **vias}
+    layers = {"NWell": nwell, "PWell": isolated, "GatPoly": poly_wire, "Cont": cont, **metals, **vias}
     shapes, labels, substrate = {}, {}, None
     for index, net in enumerate(circuit.each_net()):
         name = net.name or f"net{index}"
@@ -194,6 +222,7 @@ def extract(gds, cell=None):
         labels=labels,
         substrate=substrate,
         diffusion=_diffusion(layout, top),
+        buried=_flat(layout, top, "nBuLay.drawing").merged(),
         bodies=_bodies(layout, top),
         outlines=_outlines(layout, top),
         layout_regions=layer_regions,
@@ -228,19 +257,12 @@ def _bodies(layout, top):
     return {"GatPoly": body.merged()} if not body.is_empty() else {}
 
 
+def _flat(layout, top, name):
+    return db.Region(top.begin_shapes_rec(layout.layer(*kit.layer(name))))
+
+
 def _diffusion(layout, top):
     """Flat diffusion of every kind, the same derivation as the connectivity's."""
-    def flat(name):
-        return db.Region(top.begin_shapes_rec(layout.layer(*kit.layer(name))))
-
-    nwell = flat("NWell.drawing")
-    diff = flat("Activ.drawing") - flat("GatPoly.drawing")
-    psd = flat("pSD.drawing")
-    pdiff = diff & psd
-    ndiff = diff - psd
-    return {
-        "ptap":        (pdiff - nwell).merged(),
-        "ntap":        (ndiff & nwell).merged(),
-        "pdiff_well":  (pdiff & nwell).merged(),
-        "ndiff_field": (ndiff - nwell).merged(),
-    }
+    names = ("NWell.drawing", "nBuLay.drawing", "Activ.drawing", "pSD.drawing", "GatPoly.drawing")
+    kinds, _ = _kinds(*(_flat(layout, top, name) for name in names))
+    return {kind: region.merged() for kind, region in kinds.items()}

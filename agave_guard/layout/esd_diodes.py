@@ -339,18 +339,23 @@ def _substrate_straps(canvas, layout_plan, ring):
     canvas.rect("Metal1.drawing", x_first, top - device.ring, x_last, ry2)
 
 
-def _well_strip(canvas, layout_plan):
-    """diodevss: Metal2 and Metal3 over the top ring edges, the VDD port; returns its box."""
+def _well_strip(canvas, layout_plan, start=0.0):
+    """diodevss: Metal2 and Metal3 over the top ring edges, the VDD port; returns its box.
+
+    start keeps the strip right of an x in the instance frame, so that a net
+    running over the ring's left end has no VDD metal beneath it.
+    """
     device = layout_plan.device
     top = max(y for _, y in layout_plan.origins)
     edge = [(x, y) for x, y in layout_plan.origins if y == top]
     y1, y2 = top + device.height - device.ring, top + device.height
-    strip = (edge[0][0], y1, edge[-1][0] + device.width, y2)
+    strip = (edge[0][0] + start, y1, edge[-1][0] + device.width, y2)
     canvas.rect("Metal2.drawing", *strip)
     canvas.rect("Metal3.drawing", *strip)
     for x, _ in edge:
-        draw.via_array(canvas, "Via1.drawing", x, y1, x + device.width, y2)
-        draw.via_array(canvas, "Via2.drawing", x, y1, x + device.width, y2)
+        x1 = x + start if x == edge[0][0] else x
+        draw.via_array(canvas, "Via1.drawing", x1, y1, x + device.width, y2)
+        draw.via_array(canvas, "Via2.drawing", x1, y1, x + device.width, y2)
     return strip
 
 
@@ -369,13 +374,34 @@ def _substrate_tie(canvas, layout_plan, role, ring):
         draw.via_array(canvas, "Via2.drawing", rx1, y1, rx2, y2)
 
 
-def build(layout, name, array):
-    """A gallery cell: the instances, their straps to one port each, and the substrate ring."""
+@dataclass
+class Drawn:
+    """What draw_array() placed: the plan, the substrate ring and the diodevss well strip."""
+
+    plan: Plan
+    ring: rings.Ring
+    strip: tuple = None
+
+
+def ring_inner(layout_plan, array, strip_top=None):
+    """Inner box of the substrate ring around an array's plan."""
+    x1, y1, x2, y2 = layout_plan.bounds
+    if strip_top is not None:
+        y2 = max(y2, strip_top)
+    c = RING_CLEARANCE
+    return (x1 - c, y1 - c, x2 + c, y2 + c)
+
+
+def draw_array(canvas, array, labels=True, tie=True, strip_start=0.0):
+    """Instances, their straps to one port each, and the substrate ring, in a canvas.
+
+    labels names the TopMetal1 pins and the ring by the array's nets; tie joins a
+    diodevss array's comb sheets to the substrate ring, which an isolated p-well
+    must not have.
+    """
     layout_plan = plan(array)
     hand.check_esd(array, layout_plan)
-    cell = layout.create_cell(name)
-    canvas = draw.Canvas(layout, cell)
-    device = pcell(layout, array.device)
+    device = pcell(canvas.layout, array.device)
     for x, y in layout_plan.origins:
         canvas.place(device, x, y)
 
@@ -388,22 +414,28 @@ def build(layout, name, array):
             canvas.rect("TopMetal1.drawing", *box)
         for level, region in layout_plan.vias[role].items():
             _insert(canvas, f"{level}.drawing", region)
-        (pin,) = layout_plan.tops[role]
-        _label(canvas, array.net(role), pin, "TopMetal1")
+        if labels:
+            (pin,) = layout_plan.tops[role]
+            _label(canvas, array.net(role), pin, "TopMetal1")
 
     # outer rings and the substrate ring
     _join_column_rings(canvas, layout_plan)
-    strip = _well_strip(canvas, layout_plan) if array.ring_role == "VDD" else None
-    x1, y1, x2, y2 = layout_plan.bounds
-    if strip:
-        y2 = max(y2, strip[3])
-    c = RING_CLEARANCE
-    inner = (x1 - c, y1 - c, x2 + c, y2 + c)
+    strip = _well_strip(canvas, layout_plan, strip_start) if array.ring_role == "VDD" else None
+    inner = ring_inner(layout_plan, array, strip[3] if strip else None)
     if array.ring_role == "VSS":
-        ring = rings.draw_ring(canvas, inner, "p", label=array.net("VSS"))
+        ring = rings.draw_ring(canvas, inner, "p", label=array.net("VSS") if labels else None)
         _substrate_straps(canvas, layout_plan, ring)
     else:
         ring = rings.draw_ring(canvas, inner, "p")
-        _substrate_tie(canvas, layout_plan, array.comb_role, ring)
-        _label(canvas, array.net("VDD"), strip, "Metal3")
+        if tie:
+            _substrate_tie(canvas, layout_plan, array.comb_role, ring)
+        if labels:
+            _label(canvas, array.net("VDD"), strip, "Metal3")
+    return Drawn(layout_plan, ring, strip)
+
+
+def build(layout, name, array):
+    """A gallery cell: the array drawn with its ports labelled."""
+    cell = layout.create_cell(name)
+    draw_array(draw.Canvas(layout, cell), array)
     return cell
