@@ -62,6 +62,7 @@ figures: gds
 	$(PY) -m agave_guard.layout.render build/gds/hvn_f4w5.gds doc/hvn_f4w5.png
 	$(PY) -m agave_guard.layout.render build/gds/cmim_cc4.gds doc/cmim_cc4.png
 	$(PY) -m agave_guard.layout.render build/gds/esd_vdd4_x1.gds doc/esd_vdd4_x1.png
+	$(PY) -m agave_guard.layout.render build/gds/pad_guard.gds doc/pad_guard.png
 	$(PY) -m agave_guard.analysis.admittance --plot doc/admittance_r.png > /dev/null
 
 # ---- sizing -----------------------------------------------------------------
@@ -95,7 +96,7 @@ study: gds netlists extract
 	    signoff run signoff/pad_guard_versions.toml -D variant=$$variant > build/study/pad_guard-$$variant.txt ; \
 	    tail -n 1 build/study/pad_guard-$$variant.txt | tee -a build/study/verdicts.txt; done
 	@set -e; for variant in $(STUDY_IO); do \
-	    signoff run signoff/io_guard.toml -D variant=$$variant > build/study/io_guard-$$variant.txt ; \
+	    signoff run signoff/io_guard_versions.toml -D variant=$$variant > build/study/io_guard-$$variant.txt ; \
 	    tail -n 1 build/study/io_guard-$$variant.txt | tee -a build/study/verdicts.txt; done
 	$(PY) -m agave_guard.analysis.pad_planted > build/study/planted.txt && cat build/study/planted.txt
 	$(PY) -m agave_guard.analysis.pad_wiring --folder build/study/wiring > build/study/wiring.txt \

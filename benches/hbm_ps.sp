@@ -16,9 +16,13 @@ Rvdd        vdd      0      1T
 Xdut        pad vdd vss     io_guard
 Xhbm_short  hbm_isc         hbm_short vzap={vzap} trise={trise}
 
+* The pad peaks 2.5 to 2.7 ns into the zap, and the window ends at 50 ns. A
+* clamp that lets go later shows on the rail benches, which run 3 us. Past
+* about 60 ns the quarter-width planted copy stalls in the kit's breakdown
+* cards at three corners for over 30 minutes.
 .control
 set num_threads=1
-tran 20p 100n
+tran 20p 50n
 
 * peaks against the grounded rail
 let v_pad_peak_v  = vecmax(abs(v(pad) - v(vss)))

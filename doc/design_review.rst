@@ -227,7 +227,11 @@ schematic level when the pad cell's devices and the clamp bound were chosen (doc
      - agave_guard/analysis/pad_budget.py (`make sizing` in CI) gives a budget of 298.5 fF at ss_hot, pad
        3.3 V, and a run with the extracted gallery cells in front reads 289.9 fF against the 289.9 fF sum
        (tests/test_pad_sizing.py). The probe's front reads 431.9 fF by the same budget. The margin is
-       1.5 fF, so the pad_guard layout must keep its front metal at or under the gallery cells'.
+       1.5 fF, so the pad_guard layout must keep its front metal at or under the gallery cells'. The
+       layout's own extraction reads 111.9 fF on PAD against the 119.8 fF the junctions leave
+       (`make sizing`, agave_guard/analysis/pad_layout.py), and signoff's pad_y on the extracted netlist
+       reads 292.0 fF at 1 MHz and 252.0 fF at 1 GHz at ss_hot, pad 3.3 V, in the run of commit b3462be
+       (doc/pad_guard.md, section 5).
    * - 18
      - The clamp was chosen against 6.5 V, while PS leaves it about 4.5 V, so a trigger whose onset lies
        between 4.5 and 6.5 V passes rail_clamp and fails io_guard.
@@ -251,7 +255,10 @@ schematic level when the pad cell's devices and the clamp bound were chosen (doc
        netlist with its PAD capacitance removed fails the comparison. A scratch signoff run confirmed the
        finding: a netlist with no PAD capacitance and 18 fF in all passed pex on the bare PCell, where
        Magic finds 33.95 fF. The VDD to substrate figure of the diodevdd cells reads 26 to 32 % over
-       Magic's and is a listed miss (doc/primitives.md, section 11.2).
+       Magic's and is a listed miss (doc/primitives.md, section 11.2). pad_guard is held the same way with
+       PAD one-sided (row 24): tests/test_pad_extract.py compares PAD, X and Y with their couplings, and
+       lists X and VDD to the substrate (+20.8 % and +12.7 %) as strict xfails (doc/pad_guard.md,
+       section 6.1).
    * - 20
      - No D_N2 option was both LVS-clean and simulated on kit models.
      - high
@@ -272,7 +279,9 @@ schematic level when the pad cell's devices and the clamp bound were chosen (doc
        gallery's vf rows hold each array's voltage at 1.333 A with the extracted resistance in it. The
        typical ITF sheet gives 0.88 Ohm for the finding's strap, and its 1.03 Ohm is Magic's high
        corner. The extracted path of one diodevdd_4kv array is 0.258 Ohm, most of it in the PCell's own
-       metal, so the pad budget must take it (part pad_guard).
+       metal, so the pad budget must take it. pad_guard signs off on its own extracted netlist with that
+       resistance in it, and `make study` runs io_guard's pad modes on it (row 26): PS 9.965 V and ND
+       9.986 V at ss_hot with MESD's gate at its drain (doc/pad_guard.md, section 7).
 
 5. Review of the rail clamp triggers
 ====================================
@@ -332,3 +341,58 @@ below give what it found, and doc/study_triggers.md, section 6, the figures afte
      - low
      - None. The detector does not fire there, and CC is what holds the unpowered rail peak down.
      - tests/test_clamp_triggers.py lists the 10 ns case as a strict xfail.
+
+6. Review of the layout plan
+============================
+
+The plan's revision after the pad study was reviewed once, and its findings 23 to 26 are the rows below.
+They were fixed in the plan before the pad_guard layout was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The budget's pad route (10 x 60 um of TopMetal1, 8.6 fF) does not reach three front cells in a
+       column, whose PAD pins span 95.7 um, and the 1 MHz row then reads 303.2 fF.
+     - high
+     - sizing/ sizes the PAD bus from the floorplan. PAD runs on TopMetal2 over the fronts' own pins, and
+       each front array is sized for its share of the current, so its PAD sheet is about half the gallery
+       cell's.
+     - agave_guard/sizing/pad_floor.py and agave_guard/analysis/pad_layout.py (`make sizing`): the bus
+       covers 1296 um2 (9.9 fF by hand), no VDD or VSS metal from Metal2 up lies under it, and the
+       extracted PAD metal is 111.9 fF of the 119.8 fF left. signoff's pad_y reads 292.0 fF at 1 MHz
+       (doc/pad_guard.md, sections 4.3 and 5). tests/test_pad_layout.py holds the TopMetal2 spacing and
+       the strap limits.
+   * - 24
+     - A 10 % extraction match allows 11.8 fF of PAD metal, eight times the capacitance margin.
+     - high
+     - PAD is held one-sided: the own figure must be at least Magic's, and PAD is never a listed miss.
+     - `compare(..., at_least=("PAD",))` in agave_guard/extract/compare.py. tests/test_pad_extract.py
+       passes pad_guard's PAD at +2.2 % (total) and +7.9 % (substrate) and fails a copy with PAD 5 %
+       low. tests/test_extract_isolated.py holds the rule just past each bound in both orders.
+   * - 25
+     - A size fault remade by the netlists alone leaves the GDS and the own extraction unchanged, so the
+       row reads the unchanged figure or pex fails on the mismatch.
+     - medium
+     - Each size fault's build remakes whatever its row is simulated on.
+     - The quarter-width pad fault is a [[fault]] on io_guard (signoff/io_guard.toml), whose rows run on
+       its schematic: its patch (tests/cases/faults/pad_quarter_sizes.patch) changes the sizes in
+       agave_guard/sizing/pad.py and its build is `make netlists`. signoff's faults check caught it in
+       the run of commit b3462be's successor with PS 17.37 V at ss_hot, and tests/test_pad_fault.py holds
+       the patch. Once io_guard is laid out, the build must also remake the GDS and the own extraction
+       (part io_guard).
+   * - 26
+     - A netlist that lost half its strap resistance reads PS about 2.6 % low, inside a 5 % bar.
+     - high
+     - The rise of PS from schematic to extracted netlist is compared with the extracted path resistance
+       times the peak current within 15 %.
+     - agave_guard/analysis/pad_wiring.py in `make study`: the rise is 1.02 times R I on PS and 1.00 on
+       ND (doc/pad_guard.md, section 7). tests/test_pad_wiring.py fails a copy with every wiring resistor
+       halved (ratio 0.54) and holds the check just inside and past 15 % in both senses.
+

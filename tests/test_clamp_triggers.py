@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from agave_guard import spice
-from agave_guard.analysis import pad_benches, triggers
+from agave_guard.analysis import clamp_bound, pad_benches, triggers
 from agave_guard.circuits import netlist
 from agave_guard.sizing import rc_triggers
 from agave_guard.spice import read_figures
@@ -313,3 +313,28 @@ def test_a_10_ns_power_on_keeps_the_droop_row(tmp_path):
     figures = _probe("rail_power_on_ramp.sp", "rail_clamp_rc_hold.spice", "ff_hot", {"TRISE": "10n"},
                      ["droop_pct"], tmp_path)
     assert figures["droop_pct"] < 10
+
+
+def _nd_with_straps(drain, source, tmp_path):
+    """ND at tt with series resistors in MESD's drain and source, the io_guard deck cut at 20 ns."""
+    text = (ROOT / "cells" / "io_guard_esd_rc_hold.spice").read_text()
+    block = "xMESD\n+ VDD gate VSS VSS \n+ sg13_hv_nmos\n+ w='4450u' l='0.45u' ng='89' "
+    assert block in text
+    text = text.replace(block, f"xMESD md gate ms VSS sg13_hv_nmos w='4450u' l='0.45u' ng='89'\n"
+                               f"Rmd VDD md {drain}\nRms ms VSS {source}")
+    cell = tmp_path / "io_guard_straps.spice"
+    cell.write_text(text)
+    corner = pad_benches.corners(clamp_bound.LIMITS)["tt"]
+    deck = clamp_bound.deck("hbm_nd", corner, cell, False).replace("tran 20p 50n", "tran 20p 20n")
+    return read_figures(spice.run(deck, tmp_path / "nd", "hbm_nd.sp"), ["v_pad_peak_v", "v_rail_peak_v"])
+
+
+def test_nd_fires_with_ten_milliohm_straps(tmp_path):
+    assert _nd_with_straps("0.01", "0.01", tmp_path)["v_pad_peak_v"] < 10
+
+
+@pytest.mark.xfail(strict=True, reason="with 1 mOhm in MESD's drain and in its source the one-shot does not "
+                   "turn MESD on in ND at tt: the rail reaches 10.7 V and the pad 15.8 V, where 0 and 10 mOhm "
+                   "read 9.17 and 9.19 V; found by the wiring study, not explained yet")
+def test_nd_fires_with_one_milliohm_straps(tmp_path):
+    assert _nd_with_straps("0.001", "0.001", tmp_path)["v_pad_peak_v"] < 10

@@ -22,7 +22,7 @@ MODES   = ("hbm_ps", "hbm_pd", "hbm_ns", "hbm_nd")
 # every gmin, method and tolerance tried.
 PLANTED = {"pad_quarter": MODES, "mesd_half": ("hbm_ps", "hbm_nd")}
 
-# The transient stops at 20 ns, where the bench runs 100 ns. The zap's current
+# The transient stops at 20 ns, where the bench runs 50 ns. The zap's current
 # peaks at 2.5 ns and only decays after it, and with MESD's gate on its drain
 # nothing in the cell switches, so the peak is in the first 20 ns. The tails of
 # the planted cases stall in the kit's breakdown cards (timestep too small).
@@ -48,9 +48,9 @@ def patched(case, folder):
 
 def peak(netlist, bench, corner, folder):
     text = clamp_bound.deck(bench, corner, netlist, False)
-    if "tran 20p 100n" not in text:
+    if "tran 20p 50n" not in text:
         raise ValueError(f"{bench}: the transient line has changed; the planted runs cut it at {STOP}")
-    text = text.replace("tran 20p 100n", f"tran 20p {STOP}")
+    text = text.replace("tran 20p 50n", f"tran 20p {STOP}")
     output = spice.run(text, Path(folder) / bench / corner.name, f"{bench}.sp")
     return read_figures(output, ["v_pad_peak_v", "v_rail_peak_v"])
 

@@ -32,10 +32,10 @@ AGREEMENT  = 0.15
 SEED       = 1
 JOBS       = 2
 
-# The runs stop at 20 ns, where the benches run 100 ns. The zap's current and
+# The runs stop at 20 ns, where the benches run 50 ns. The zap's current and
 # the pad peak at 2.5 ns, and past 20 ns the transient on a floating rail can
 # crawl for the run's whole time limit.
-TRAN       = "tran 20p 100n"
+TRAN       = "tran 20p 50n"
 STOP       = "20n"
 
 # Every run of both copies holds a rail capacitor, which stands for the

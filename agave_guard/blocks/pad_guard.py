@@ -4,7 +4,6 @@
 
 import argparse
 from dataclasses import dataclass, field
-from functools import lru_cache
 from pathlib import Path
 
 import klayout.db as db
@@ -15,9 +14,6 @@ from agave_guard.sizing import clamp, hand, pad, pad_floor, primitives
 
 CELL    = "pad_guard"
 VERSION = pad.CHOSEN
-
-# the rppd PCell's terminal heads, read once from the PCell
-RPPD_PARAMS = ("w", "l")
 
 
 # -----------------------------------------------------------------------------
@@ -198,9 +194,9 @@ def _stack(groups, upward):
     edge = 0.0
     for group in groups:
         group.shift = (0.0, 0.0)
-        x1, y1, x2, y2 = group.ring
+        _, y1, _, y2 = group.ring
         group.shift = (0.0, round(edge - y1 if upward else edge - y2, 3))
-        x1, y1, x2, y2 = group.ring
+        _, y1, _, y2 = group.ring
         edge = y2 if upward else y1
 
 
@@ -241,7 +237,7 @@ def plan_layout(layout, version=VERSION):
     gap = pad_floor.TM1_SPACE
     for name, resistor, row in (("R_P", cell.r_p, d_n1), ("R_N", cell.r_n, d_p2)):
         r_cell, bottom, top, ring = _resistor_cell(layout, f"{CELL}_{name.lower()}", resistor)
-        (band_low,), (band_high,) = _bands(row)
+        band_low, band_high = _bands(row)
         nets = tuple(row.pad_role if box == row.pin("PAD") else row.comb_net for box in (band_low, band_high))
         middle = (band_low[3] + band_high[1]) / 2
         dy = _snap(middle - (bottom[3] + top[1]) / 2)
@@ -261,13 +257,8 @@ def _shift(box, dx, dy):
 
 
 def _bands(row):
-    """The row's two TopMetal1 bands in the top frame, lower first, each as a one-item list."""
-    boxes = sorted((row.pin(role) for role in row.drawn.plan.tops), key=lambda box: box[1])
-    return [boxes[0]], [boxes[1]]
-
-
-def _band_of(row, role):
-    return row.pin(role)
+    """The row's two TopMetal1 bands in the top frame, the lower first."""
+    return sorted((row.pin(role) for role in row.drawn.plan.tops), key=lambda box: box[1])
 
 
 # -----------------------------------------------------------------------------
@@ -292,8 +283,8 @@ def _route(found, x_rows, track, right, gap):
 
     # X and Y: each front comb pin widened to the rows, joined across the gaps
     for side, net, row in ((found.front_p, "X", found.d_n1), (found.front_n, "Y", found.d_p2)):
-        band = _band_of(row, "PAD")
-        rail = _band_of(row, row.comb_net)
+        band = row.pin("PAD")
+        rail = row.pin(row.comb_net)
         reach = min(x_rows, rail[0] - pad_floor.TM2_SPACE)
         for group in side:
             x1, y1, _, y2 = group.pin(group.comb_role)
@@ -318,7 +309,7 @@ def _route(found, x_rows, track, right, gap):
     strips = [group.place(group.drawn.strip) for group in found.front_n + [found.d_p2]]
     low_strip = min(strips, key=lambda box: box[1])
     feed_sheet = max(found.d_n1.sheets("VDD"), key=lambda box: box[2])
-    vdd_band = _band_of(found.d_n1, "VDD")
+    vdd_band = found.d_n1.pin("VDD")
     feed_y = _snap((vdd_band[1] + vdd_band[3]) / 2)
     half = pad_floor.RAIL_TRACK / 2
     metal3["VDD"].append((min(box[0] for box in strips), low_strip[1], track[1], low_strip[3]))
@@ -508,8 +499,8 @@ def _tm1_by_net(found):
         tm1["PAD"].append(group.pin("PAD"))
         tm1[group.comb_net].append(group.pin(group.comb_role))
     for row in (found.d_n1, found.d_p2):
-        tm1[row.pad_role].append(_band_of(row, "PAD"))
-        tm1[row.comb_net].append(_band_of(row, row.comb_net))
+        tm1[row.pad_role].append(row.pin("PAD"))
+        tm1[row.comb_net].append(row.pin(row.comb_net))
     for name, (_, _, bottom, top, _, nets) in found.resistors.items():
         tm1[nets[0]].append(bottom)
         tm1[nets[1]].append(top)

@@ -66,7 +66,8 @@ The worst point of every front is ss_hot with the pad at 3.3 V, where D_P1 is fo
 The chosen front leaves 1.5 fF of the 300 fF row in the hand budget. A run with the three gallery cells'
 extracted netlists in the front places reads 289.9 fF at the same point, against the sum of 289.9 fF
 (junction and metal, without the route). The pad_guard layout must therefore hold the front's PAD metal
-at or under that of the gallery cells.
+at or under that of the gallery cells. The drawn cell's own extraction reads 111.9 fF on PAD against the
+budget's 118.4 fF (doc/pad_guard.md, section 4.3).
 
 ### 2.3 Backing count, clamp bound and MESD
 

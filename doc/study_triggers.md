@@ -166,6 +166,13 @@ below, and doc/design_review.rst, section 5, holds them as rows.
 - The leakage bench's started-high state sets only the gate, so it does not start the one-shot. The hold
   node recharges through RH whatever the output does, so rc_hold has no second stable state, and the
   release runs agree.
+- The wiring study of the pad_guard layout (doc/pad_guard.md, section 7) put MESD's hand strap
+  resistance in series with its drain and source. On io_guard with rc_hold, ND at tt then read 15.6 V
+  with the rail at 10.7 V, because the one-shot did not turn MESD on. The outcome does not follow the
+  resistance: 1 mOhm in the drain and in the source reads 15.8 V, 10 mOhm 9.19 V, and none 9.17 V. It
+  was found after the choice and is not explained yet. The 10 mOhm case is held by a test and the 1 mOhm
+  case is a listed miss (strict xfail) in tests/test_clamp_triggers.py. The rail_clamp layout must
+  settle it before the trigger is signed off.
 
 ## 7. Skewed corners
 
