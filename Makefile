@@ -21,7 +21,7 @@ TRIGGERS_STUDY := diode_trigger positive_feedback double_detector
 STUDY_PAD    := probe strips_thesis strips_300f
 STUDY_IO     := probe strips_thesis strips_300f
 
-.PHONY: setup netlists gds extract figures sizing signoff study skewed dn2 test clean
+.PHONY: setup netlists gds extract rings figures sizing signoff study skewed dn2 test clean
 
 # ---- environments -----------------------------------------------------------
 
@@ -55,6 +55,13 @@ ESD_CELLS = $(shell $(PY) -c 'from agave_guard.sizing import primitives; print(*
 extract: gds netlists
 	@set -e; for cell in $(ESD_CELLS); do $(PY) -m agave_guard.extract $$cell; done
 	$(PY) -m agave_guard.extract pad_guard --schematic cells/pad_guard_esd.spice
+
+# the ring check on every built layout that holds a diode or a MOS gate
+RING_CELLS = $(shell $(PY) -c 'from agave_guard.sizing import primitives as p; \
+    print(*[c for c in p.gallery_cells() if c not in p.RPPD_STRINGS and c not in p.CMIM_ARRAYS])') pad_guard
+
+rings: gds
+	$(PY) -m agave_guard.checks.rings $(foreach cell,$(RING_CELLS),build/gds/$(cell).gds)
 
 figures: gds
 	$(PY) -m agave_guard.layout.render build/gds/dpant_w20.gds doc/dpant_w20.png
@@ -114,7 +121,7 @@ study: gds netlists extract
 skewed: study
 	$(PY) -m agave_guard.analysis.triggers --skewed --folder build/skewed > build/skewed.txt && cat build/skewed.txt
 
-test: setup gds netlists extract
+test: setup gds netlists extract rings
 	$(PY) -m pytest -q tests
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 	@set -e; for variant in $(TRIGGERS_TEST); do signoff run signoff/clamp_triggers.toml -D variant=$$variant; done

@@ -62,8 +62,12 @@ figure or a check would read wrong, and low where only the schedule is at risk.
        yet is written as a case and listed in signoff/pending.
      - The chosen trigger, rc_hold, has a detector capacitor that sets its onset. A patched copy with it
        ten times larger reads 76.6 % droop at ff_hot, so the fault flips its row at schematic level
-       (doc/study_triggers.md, section 5). The [[fault]] entries come with the rail_clamp, pad_guard and
-       ring-check parts, and their rows stand in signoff/pending.
+       (doc/study_triggers.md, section 5). The quarter-width pad fault is a [[fault]] on io_guard that
+       flips pad_peak_ps/schematic (row 25). The deleted-ring fault is a [[fault]] on pad_guard
+       (tests/cases/faults/no_ring.patch deletes D_N1's substrate ring), caught by the ring check
+       (`make rings`, agave_guard/checks/rings.py), which reports the five D_N1 diodes outside a closed
+       ring; tests/test_rings.py holds the check's own cases. The rail_clamp faults come with that part,
+       and their rows stand in signoff/pending.
    * - 5
      - The half-width clamp fault fails the rail peak only while MESD stays under about 2.1 mm.
      - medium
@@ -384,7 +388,7 @@ They were fixed in the plan before the pad_guard layout was drawn.
      - The quarter-width pad fault is a [[fault]] on io_guard (signoff/io_guard.toml), whose rows run on
        its schematic: its patch (tests/cases/faults/pad_quarter_sizes.patch) changes the sizes in
        agave_guard/sizing/pad.py and its build is `make netlists`. signoff's faults check caught it in
-       the run of commit b3462be's successor with PS 17.37 V at ss_hot, and tests/test_pad_fault.py holds
+       the CI run of commit 19ffa19 with PS 17.37 V at ss_hot, and tests/test_pad_fault.py holds
        the patch. Once io_guard is laid out, the build must also remake the GDS and the own extraction
        (part io_guard).
    * - 26

@@ -14,7 +14,8 @@ import numpy as np
 
 from agave_guard import kit, spice
 from agave_guard.analysis import clamp_bound, pad_benches
-from agave_guard.extract.netlist import OWN_DEVICES, SUBSTRATE, schematic_ports
+from agave_guard.extract import ExtractionError
+from agave_guard.extract.netlist import SUBSTRATE, after_cell, schematic_ports
 from agave_guard.sizing import clamp, hand, pad
 from agave_guard.spice import FigureError, read_figures
 
@@ -117,12 +118,10 @@ def read_extracted(path, cell=CELL, schematic=PAD_CELL):
 
         # own device subcircuits after the cell, which the benches include from their library
         if ended:
-            if own is None and words[0].lower() == ".subckt" and len(words) > 1 and words[1] in OWN_DEVICES:
-                own = words[1]
-            elif own is not None and words[0].lower() == ".ends":
-                own = None
-            elif own is None:
-                raise WiringError(f"{where}: line after .ends: {line}")
+            try:
+                own = after_cell(words, own, f"{where}: {line}")
+            except ExtractionError as error:
+                raise WiringError(str(error)) from None
             continue
         keyword = words[0].lower()
 

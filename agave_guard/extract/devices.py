@@ -110,14 +110,15 @@ def _net(token):
     return token.replace("\\", "")
 
 
-def _multiplier(params, line):
-    text = params.get("m", "1")
+def multiplier(params, line, source="deck"):
+    """The whole count of an instance's m, quoted or not; 1 when it has none."""
+    text = params.get("m", "1").strip("'\"")
     try:
         value = float(text)
     except ValueError:
-        raise ExtractionError(f"unreadable multiplier {text!r} in deck line: {line}") from None
+        raise ExtractionError(f"unreadable multiplier {text!r} in {source} line: {line}") from None
     if value < 1 or value != int(value):
-        raise ExtractionError(f"multiplier {text} is no whole count in deck line: {line}")
+        raise ExtractionError(f"multiplier {text} is no whole count in {source} line: {line}")
     return int(value)
 
 
@@ -138,7 +139,22 @@ def read_netlist(path, cell):
         else:
             lines.append(text)
 
-    devices, inside, seen = [], False, False
+    devices = []
+    for inside, words, line in statements_of(lines, cell, path):
+        if words[0].lower() in (".end", ".global"):
+            continue
+        if not inside:
+            raise ExtractionError(f"line outside subcircuit {cell} in {path}: {line}")
+        devices.append(_device(words, line))
+    return devices
+
+
+def statements_of(lines, cell, path):
+    """(inside the cell, words, line) of every statement but the subcircuit frames.
+
+    Raises once the lines are read if no subcircuit of that name was among them.
+    """
+    inside, seen = False, False
     for line in lines:
         words = line.split()
         keyword = words[0].lower()
@@ -149,14 +165,9 @@ def read_netlist(path, cell):
         if keyword == ".ends":
             inside = False
             continue
-        if keyword in (".end", ".global"):
-            continue
-        if not inside:
-            raise ExtractionError(f"line outside subcircuit {cell} in {path}: {line}")
-        devices.append(_device(words, line))
+        yield inside, words, line
     if not seen:
         raise ExtractionError(f"{path} holds no subcircuit {cell}")
-    return devices
 
 
 def _device(words, line):
@@ -177,7 +188,7 @@ def _device(words, line):
         key, value = word.split("=", 1)
         params[key.lower()] = value
     nets = {term: _net(word) for term, word in zip(terminals, words[1:at])}
-    return Device(words[0], model, nets, params, _multiplier(params, line))
+    return Device(words[0], model, nets, params, multiplier(params, line))
 
 
 # -----------------------------------------------------------------------------

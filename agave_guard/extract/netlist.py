@@ -63,30 +63,11 @@ def schematic_ports(path, cell):
     raise ExtractionError(f"{path} holds no subcircuit {cell}")
 
 
-def _count(params, line):
-    text = params.get("m", "1").strip("'\"")
-    try:
-        value = float(text)
-    except ValueError:
-        raise ExtractionError(f"unreadable multiplier {text!r} in schematic line: {line}") from None
-    if value < 1 or value != int(value):
-        raise ExtractionError(f"multiplier {text} is no whole count in schematic line: {line}")
-    return int(value)
-
-
 def schematic_devices(path, cell):
     """Kit devices of a cell in its SPICE schematic, nets in the kit's terminal order."""
-    found, inside, seen = [], False, False
-    for line in _statements(path):
-        words = line.split()
+    found = []
+    for inside, words, line in devices.statements_of(_statements(path), cell, path):
         keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            seen = seen or inside
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
         if not inside or keyword.startswith("."):
             continue
         positional = [word for word in words if "=" not in word]
@@ -98,9 +79,7 @@ def schematic_devices(path, cell):
         terminals = devices.KINDS[devices.MODELS[model]][2]
         if len(nets) != len(terminals):
             raise ExtractionError(f"{model} wants {len(terminals)} nets in schematic line: {line}")
-        found.append(names.Instance(words[0], model, nets, _count(params, line)))
-    if not seen:
-        raise ExtractionError(f"{path} holds no subcircuit {cell}")
+        found.append(names.Instance(words[0], model, nets, devices.multiplier(params, line, "schematic")))
     return found
 
 
@@ -266,6 +245,19 @@ def lines(extraction, command):
     return text
 
 
+def after_cell(words, own, where):
+    """The own subcircuit a line after the cell's .ends lies in, or None once it ends.
+
+    Only whole subcircuits of OWN_DEVICES may follow the cell; any other line fails.
+    """
+    keyword = words[0].lower()
+    if own is None and keyword == ".subckt" and len(words) > 1 and words[1] in OWN_DEVICES:
+        return words[1]
+    if own is not None:
+        return None if keyword == ".ends" else own
+    raise ExtractionError(f"line after the cell's .ends: {where}")
+
+
 def own_subcircuit(model):
     """The lines of one own device subcircuit, from its library file."""
     path = OWN_DEVICES[model]
@@ -322,12 +314,7 @@ def read_capacitance(path):
 
         # own device subcircuits after the cell are skipped whole
         if ended:
-            if own is None and words[0].lower() == ".subckt" and len(words) > 1 and words[1] in OWN_DEVICES:
-                own = words[1]
-            elif own is not None and words[0].lower() == ".ends":
-                own = None
-            elif own is None:
-                raise ExtractionError(f"line after the cell's .ends in {path}: {line}")
+            own = after_cell(words, own, f"{path}: {line}")
             continue
         if words[0].lower() == ".subckt":
             ports = words[2:]

@@ -65,7 +65,8 @@ class Nets:
 # Extraction
 # -----------------------------------------------------------------------------
 
-def _read(gds, cell):
+def read_top(gds, cell=None):
+    """A GDS file's layout and the named cell, or its one top cell."""
     path = Path(gds)
     if not path.is_file():
         raise ExtractionError(f"GDS missing: {path}")
@@ -116,7 +117,7 @@ def _kinds(nwell, nbulay, activ, psd, poly):
 
 def extract(gds, cell=None):
     """Nets of a cell with the shapes that carry capacitance and current."""
-    layout, top = _read(gds, cell)
+    layout, top = read_top(gds, cell)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
     def drawn(name):

@@ -14,6 +14,7 @@ ihp-hdl21 7.0.0), both pinned in `requirements.txt` and `requirements-hdl21.txt`
 make signoff    # builds every layout and schematic, then runs signoff on every configuration
 make test       # the unit tests, then the same sign-off runs
 make extract    # the own extraction of the ESD cells, which Magic cannot extract
+make rings      # the ring check on every built layout that holds a diode or a MOS gate
 make sizing     # the MESD width, the pad cell's diodes, resistors and clamp bound, its straps and PAD
                 #   metal against the layout's extraction, the diode-string window and the RC
                 #   triggers' time constants
@@ -25,7 +26,8 @@ make skewed     # the trigger study again with the sf and fs crossings, once, ou
 make dn2        # the isolated diodevss probe that settled D_N2 by LVS (doc/study_pad.md)
 ```
 
-CI runs `.ci/run`, which calls `make test`, `make sizing` and `make study` and prints `signoff/pending`.
+CI runs `.ci/run`, which calls `make test` (with `make rings`), `make sizing` and `make study` and prints
+`signoff/pending`.
 
 ## 2. Tools the project needs
 
@@ -59,7 +61,7 @@ circle.
 | `agave_guard/circuits/` | Hdl21 generators of the gallery, pad_guard, io_guard and the five rail_clamp candidates, and a strict netlist reader |
 | `agave_guard/extract/` | own extraction of the cells that hold kit ESD diodes, pad_guard among them (`make extract`), with HBM-path resistance and inner nets named after the schematic, and its comparison with Magic |
 | `agave_guard/blocks/` | the pad_guard layout (`make gds`); rail_clamp and io_guard are not drawn yet |
-| `agave_guard/checks/` | the ring check, not built yet |
+| `agave_guard/checks/` | the ring check (`make rings`): every diode and MOS gate inside a closed, contacted tap ring |
 | `agave_guard/analysis/` | bench figures against hand values, HBM source figures, the pad bench runner, the pad budget and layout reports (`make sizing`), the wiring study of the extracted pad cell, the clamp-bound runs, the admittance study of equations (2.2) and (2.3), the trigger comparison |
 | `cells/` | generated SPICE schematics, each naming its generator in its first line |
 | `benches/` | ngspice decks of the pad, rail and gallery rows, with the HBM source and the model of the isolated diodevss in `benches/lib/` |

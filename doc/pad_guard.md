@@ -99,12 +99,26 @@ The junctions take 180.2 fF of the 300 fF row at 1 MHz (ss_hot, pad 3.3 V), whic
 PAD's metal. The schematic budget counted 118.4 fF (the gallery cells' PAD metal and a route estimate).
 The own extraction of the layout reads 111.9 fF on PAD, 7.9 fF under the room left.
 
+### 4.4 Rings
+
+Every diode group sits inside a closed p+ substrate ring, and D_N2 also inside its PCell's n-well ring
+over nBuLay. `make rings` runs the project's ring check (`python -m agave_guard.checks.rings`) on this
+cell and on every gallery cell that holds a device. It finds each diode by its junction diffusion (the
+emitter stripes of one ESD PCell taken together) and each MOS gate as Activ under GatPoly, and it passes a
+device only if the device lies wholly inside the hole of a closed loop of tap diffusion that carries
+contacts under Metal1 along its whole inner edge. An ESD PCell's own rings lie inside its recognition box
+and are the device's own terminals, so they do not count as a guard. On this cell the check finds 13
+diodes, the schematic's count, each inside a ring. The planted fault no_ring
+(tests/cases/faults/no_ring.patch) deletes D_N1's ring in a copy, and the check then reports the five
+D_N1 diodes outside a closed ring. A MOS gate laid over a ring's inner edge is taken as inside, a listed
+miss in tests/test_rings.py that no layout of the project draws.
+
 ## 5. Rows
 
 `signoff run signoff/pad_guard.toml` ends in SIGNOFF PASS: DRC is clean in the kit's deck (density rules
 aside, since the cell is no finished tile), LVS matches with D_N2 as idiodevss_4kv, pex takes the own
-extracted netlist, and the rows hold on it at the five locked corners. The table gives each row's worst
-figure from the run on commit b3462be.
+extracted netlist, the rows hold on it at the five locked corners, and the faults check catches no_ring. The table gives each row's worst
+figure from the run on commit b3462be, and the CI log of commit 19ffa19 holds the same figures.
 
 | row | limit | worst | corner and bias |
 |-----|-------|-------|-----------------|
@@ -149,7 +163,8 @@ reaches PAD.
 
 The extraction writes the resistance of PAD, X, Y, VDD and VSS from every device's contacts to the
 port, or for X and Y between the devices' contacts, as a reduced mesh of the layout at the ITF's typical
-values. With each side's contacts taken together, the paths read as follows (make study, commit b3462be).
+values. With each side's contacts taken together, the paths read as follows (make study, commit b3462be,
+and the same in the CI log of commit 19ffa19).
 
 | path | PAD | X or Y | rail | in all |
 |------|-----|--------|------|--------|
@@ -191,7 +206,6 @@ under io_guard with these figures.
 
 ## 8. Not built
 
-- The ring check of every diode group is its own part (brief:ring_check), not run on this cell yet.
 - io_guard, which holds this cell and the rail clamp, is not laid out. Its pad-peak rows are pending.
 - The corner sweep outside CI (brief:corner_sweep) has not run on this cell.
 - The symbol, LEF abstract and Hdl21 generator of the block (brief:view_symbols, brief:view_lef,
