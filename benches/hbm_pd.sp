@@ -13,16 +13,28 @@ Xzap        zap      0      hbm_source vzap={vzap} trise={trise}
 Vpad        zap      pad    dc 0
 Vvdd        vdd      0      dc 0
 Rvss        vss      0      1T
+Crail       vdd      vss    10p
+
 Xdut        pad vdd vss     io_guard
 Xhbm_short  hbm_isc         hbm_short vzap={vzap} trise={trise}
 
-* The pad peaks 2.5 to 2.7 ns into the zap, and the window ends at 50 ns. A
-* clamp that lets go later shows on the rail benches, which run 3 us. Past
-* about 60 ns the quarter-width planted copy stalls in the kit's breakdown
-* cards at three corners for over 30 minutes.
+* The pad peaks 2.5 to 2.7 ns into the zap, and the window ends at 50 ns. That
+* holds for a clamp whose gate stays at the rail through the zap: the gate at
+* the drain, and rc_hold, which held at every corner in 3 us runs. A trigger
+* that lets go sooner needs the 3 us window (rc_inverter reads 10.8 to 11.5 V
+* there). Past about 60 ns the quarter-width planted copy stalls in the kit's
+* breakdown cards at three corners for over 30 minutes.
+* An unpowered part sits at 0 V before the zap, so the run starts there (uic)
+* with only the source's plate charged. An operating point can settle the
+* floating pad and rail near the kit's 10 V substrate breakdown instead, and
+* the clamp's detector then sees no edge.
+* From 0 V the floating VSS alone stops ngspice near 0.7 ns at ff_hot in the
+* quarter-width planted copy (timestep too small). Crail stands for the rail's
+* own capacitance and carries none of the pad's current, which flows from PAD
+* through D_P1 and D_N1 to VDD.
 .control
 set num_threads=1
-tran 20p 50n
+tran 20p 50n uic
 
 * peaks against the grounded rail
 let v_pad_peak_v  = vecmax(abs(v(pad) - v(vdd)))

@@ -400,3 +400,52 @@ They were fixed in the plan before the pad_guard layout was drawn.
        ND (doc/pad_guard.md, section 7). tests/test_pad_wiring.py fails a copy with every wiring resistor
        halved (ratio 0.54) and holds the check just inside and past 15 % in both senses.
 
+7. Review of the pad benches' start
+===================================
+
+The pad benches' change to a 50 ns window started from 0 V (uic) went to one helper session that had only
+the specification and the change. It ran about 300 probes of the benches on io_guard with the gate at the
+drain and with each trigger, with and without strap resistors in MESD. The rows below give what it
+found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - From an operating point the floating pad and rail can settle near the kit's 10 V substrate
+       breakdown before the zap: ND at tt with 1 mOhm in MESD's drain and source read 15.77 V with
+       rc_hold, the rail at 9.77 V before the zap, and holding only the pad at 0 V moved the case to
+       ss_cold (14.66 V).
+     - high
+     - PS, PD and ND start from 0 V with the source's plate charged (uic). Every PS, PD and ND peak of
+       both netlists matched the operating-point start within 0.1 mV where that start was sound.
+     - tests/test_clamp_triggers.py holds ND at tt under 10 V with 1, 10 and 33 mOhm straps. The
+       io_guard signoff run reads PS 9.4531 V and ND 9.3912 V at ss_hot as before.
+   * - U2
+     - NS has no sound start at ss_hot and ff_hot: from 0 V the floating VDD stops ngspice near 1.4 ns,
+       and from an operating point it runs only when that pre-charges VDD by 0.6 to 0.9 V. With rc_hold
+       it stopped at both corners from either start.
+     - medium
+     - NS starts from 0 V with 10 pF between VDD and VSS, which stands for the rail's own capacitance
+       and carries none of NS's current. PD, whose floating VSS stopped the quarter-width planted copy
+       at ff_hot from 0 V, holds the same capacitor.
+     - The io_guard signoff run reads NS 6.7542 V and PD 6.8478 V at ss_cold as before, and the planted
+       cases read as in doc/study_pad.md, section 5. The review ran NS at every corner on both netlists
+       with the same figures (6.571 to 6.754 V). The strips versions' PD and NS moved by 0.3 to 0.7 V
+       (doc/study_pad.md, section 4).
+   * - U3
+     - The 50 ns window, like the 100 ns one before it, ends before rc_inverter lets go, so its pad reads
+       9.70 V where a 3 us run reads up to 11.46 V near 1 us. The rail bench's 6.5 V bound does not
+       cover this, since the pad sits several volts above the rail.
+     - medium
+     - The bench comment and the trigger study state it, and the study's table gives the 3 us figures.
+       rc_hold held at every corner over 3 us, and the choice does not change.
+     - doc/study_triggers.md, section 3. A pad bench with a 3 us window comes with io_guard on the
+       chosen trigger (part io_guard).
+

@@ -329,12 +329,6 @@ def _nd_with_straps(drain, source, tmp_path):
     return read_figures(spice.run(deck, tmp_path / "nd", "hbm_nd.sp"), ["v_pad_peak_v", "v_rail_peak_v"])
 
 
-def test_nd_fires_with_ten_milliohm_straps(tmp_path):
-    assert _nd_with_straps("0.01", "0.01", tmp_path)["v_pad_peak_v"] < 10
-
-
-@pytest.mark.xfail(strict=True, reason="with 1 mOhm in MESD's drain and in its source the one-shot does not "
-                   "turn MESD on in ND at tt: the rail reaches 10.7 V and the pad 15.8 V, where 0 and 10 mOhm "
-                   "read 9.17 and 9.19 V; found by the wiring study, not explained yet")
-def test_nd_fires_with_one_milliohm_straps(tmp_path):
-    assert _nd_with_straps("0.001", "0.001", tmp_path)["v_pad_peak_v"] < 10
+@pytest.mark.parametrize("ohms", ["0.001", "0.01", "0.0329"])
+def test_nd_fires_with_straps_in_mesd(ohms, tmp_path):
+    assert _nd_with_straps(ohms, ohms, tmp_path)["v_pad_peak_v"] < 10

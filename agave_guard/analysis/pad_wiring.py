@@ -21,6 +21,8 @@ from agave_guard.spice import FigureError, read_figures
 
 ROOT       = Path(__file__).resolve().parents[2]
 CHOSEN     = ROOT / "cells" / "io_guard_esd.spice"
+TRIGGER    = "rc_hold"
+TRIGGERED  = ROOT / "cells" / f"io_guard_esd_{TRIGGER}.spice"
 PAD_CELL   = ROOT / "cells" / "pad_guard_esd.spice"
 EXTRACTED  = ROOT / "build" / "extract" / "pad_guard.spice"
 CELL       = "pad_guard"
@@ -40,9 +42,10 @@ TRAN       = "tran 20p 50n"
 STOP       = "20n"
 
 # Every run of both copies holds a rail capacitor, which stands for the
-# decoupling of a real rail. On junction capacitance alone the floating VDD of
-# the NS mode stops ngspice at 2.33 ns at tt with the extracted cell (timestep
-# too small); 1 pF to ground and 10 pF to VSS both read 7.23 V there.
+# decoupling of a real rail, as the NS bench's own does. On junction
+# capacitance alone the floating VDD of NS stopped ngspice at 2.33 ns at tt
+# with the extracted cell (timestep too small); 1 pF to ground and 10 pF to
+# VSS both read 7.23 V there.
 RAIL_CAP   = "10p"
 DUT        = "Xdut "
 
@@ -416,7 +419,8 @@ def run(netlist, bench, corner, folder):
     rest = rest.replace(TRAN, f"tran 20p {STOP}", 1)
     if DUT not in rest:
         raise ValueError(f"{bench}: no line {DUT.strip()!r} to put the rail capacitor before")
-    rest = rest.replace(DUT, f"Crail       vdd      vss    {RAIL_CAP}\n{DUT}", 1)
+    if "Crail " not in rest:
+        rest = rest.replace(DUT, f"Crail       vdd      vss    {RAIL_CAP}\n{DUT}", 1)
     text = f"{title}\n.option seed={SEED}\n{rest}"
     folder = Path(folder) / bench / corner.name
     output = spice.run(text, folder, f"{bench}.sp")
@@ -494,6 +498,12 @@ def study(folder, extracted_path, jobs=JOBS):
             for bench in MODES for name, corner in corners.items()]
     runs += [(("schematic", bench, CORNER), schematic, bench, corners[CORNER], folder / "schematic")
              for bench in PATHS.values()]
+
+    # PS and ND with the chosen trigger in place of the gate at the drain, for the record
+    triggered = {"schematic": copy(TRIGGERED, folder / "io_guard_trigger_schematic.spice"),
+                 "extracted": copy(TRIGGERED, folder / "io_guard_trigger_extracted.spice", extracted)}
+    runs += [((f"trigger_{name}", bench, CORNER), netlist, bench, corners[CORNER], folder / f"trigger_{name}")
+             for name, netlist in triggered.items() for bench in PATHS.values()]
     figures, failures = run_all(jobs, runs)
 
     # rise against the wiring at the check corner
@@ -507,6 +517,14 @@ def study(folder, extracted_path, jobs=JOBS):
         words.append(f"check_{path} = {'pass' if good else 'fail'}   # {reason}"
                      + ("" if path == "ps" else ", printed only"))
         passed &= good or path != "ps"
+
+    for name in triggered:
+        for path, bench in PATHS.items():
+            key = (f"trigger_{name}", bench, CORNER)
+            if key in figures:
+                rows.append((f"v_pad_peak_{path}_{TRIGGER}_{name}_v", figures[key]["v_pad_peak_v"]))
+    words.append(f"the {TRIGGER} rows are io_guard with the chosen trigger in place of MESD's gate at its "
+                 f"drain, at {CORNER}, for the record; no check is made on them")
 
     # the strap is in both copies, so it drops out of the rise
     words.append(f"MESD's strap resistance is split half in the drain and half in the source "

@@ -18,6 +18,7 @@
 * operating point while every other node solves its own. A capacitor's ic= is
 * read only with uic, which would start the whole circuit at 0 V. Without uic
 * it is ignored and the zap is lost.
+* A run with uic starts the plate at vzap and every other node at 0 V.
 * Rhold gives the plate a DC path for op and dc analyses, and drains 3 ppb of
 * its charge in 300 ns. The ramp is a PWL source so that its corners are
 * time-step breakpoints.

@@ -199,10 +199,15 @@ wiring resistance of 0.342 Ohm times the peak current of 1.316 A, and ND's 0.542
 0.414 Ohm times 1.316 A. The study fails when PS is more than 15 % off, and tests/test_pad_wiring.py holds
 a copy with every wiring resistor halved to a failing ratio (0.54 on its stand-in).
 
-PS and ND keep 35 mV and 14 mV under 10 V with the gate at the drain. The chosen trigger (rc_hold) read
-about 0.1 V more than the gate at the drain on the schematic, and the io_guard routes between this cell and
-the clamp are not drawn, so io_guard as it stands would miss PS and ND. The pad-peak rows stay pending
-under io_guard with these figures.
+PS and ND keep 35 mV and 14 mV under 10 V with the gate at the drain. The same study runs PS and ND at
+ss_hot once more with the chosen trigger (rc_hold) in place of the gate at the drain, for the record. The
+schematic copy reads PS 9.600 V and ND 9.538 V, and the copy with this cell extracted PS 10.060 V and ND
+10.081 V, over the 10 V row. The io_guard routes between this cell and the clamp are not drawn either.
+io_guard as it stands therefore misses PS and ND, and its pad-peak rows stay pending with these figures.
+The plan's next step is a wider MESD inside the clamp leakage row. A schematic probe with the gate at the
+drain read PS 9.09 V with 6000 um against 9.45 V with 4450 um at ss_hot, and 6000 um would leak about
+0.63 uA at ff_hot and 3.6 V by the width ratio, against the 1 uA row with the trigger's share. That change
+goes through the MESD sizing and the trigger study, with the rail clamp's layout.
 
 ## 8. Not built
 

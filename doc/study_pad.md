@@ -148,6 +148,11 @@ corners, with its corner, from the signoff runs of `make test` and `make study` 
 | pad_peak_ns | 10 V | 6.754 (ss_cold) | 4.546 (ss_cold) | 704.9 (ss_cold) | 721.9 (ff_hot) |
 | pad_peak_nd | 10 V | 9.391 (ss_hot) | 7.154 (ss_hot) | 698.6 (ss_cold) | 717.0 (ff_hot) |
 
+The pad benches now start from 0 V, and PD and NS hold 10 pF across the rails (doc/study_triggers.md,
+section 6). In the signoff runs after that change (the CI log that follows commit 61eac03) the strips'
+PD and NS read 0.3 to 0.7 V lower (PD 701.0 V and 727.6 V, NS 704.2 V and 721.6 V), and every other
+figure of the table is unchanged to the digits shown.
+
 The worst capacitance of every ESD version is at the pad's 3.3 V. The short-circuit copy reads 1.3223 A
 and 1.998 ns on every version. The chosen schematic meets every binding row at the five corners. Its PS
 and ND peaks leave 0.55 and 0.61 V for wiring, where the budget kept 0.5 V.

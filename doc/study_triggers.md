@@ -82,7 +82,7 @@ table 3.6, gives the worst value of each row with its corner, from a run of the 
 
 | trigger | slow power-on | fast power-on droop | release at 10 us | leakage at 125 C | rail peak | PS | ND | area |
 |---------|---------------|---------------------|------------------|------------------|-----------|----|----|------|
-| rc_inverter | 0.526 uA | 76.6 % (ff_hot) | 0.515 uA | 0.515 uA | 10.71 V (ff_cold) | 9.70 V | 16.72 V | 7460 um2 |
+| rc_inverter | 0.526 uA | 76.6 % (ff_hot) | 0.515 uA | 0.515 uA | 10.71 V (ff_cold) | 11.37 V (3 us) | 11.46 V (3 us) | 7460 um2 |
 | rc_hold | 0.549 uA | 0.89 % (ff_hot) | 0.537 uA | 0.535 uA | 3.32 V (ss_hot) | 9.55 V | 9.48 V | 12390 um2 |
 | diode_trigger | 0.945 uA | 0.34 % (ss_hot) | no value at ff_cold, 0.844 uA elsewhere | 0.844 uA | 8.25 V (ss_cold) | 14.62 V | 14.54 V | 6490 um2 |
 | positive_feedback | 0.505 uA | 2.82 % (ff_hot) | 0.500 uA | 0.500 uA | 10.86 V (ss_cold) | 13.27 V | 13.21 V | 6520 um2 |
@@ -97,8 +97,12 @@ Notes on the figures:
 
 - The RC inverter false-triggers on the fast power-on at every corner and sample (66 to 77 %), as the
   thesis found. Its gate also starts to fall within 50 ns of a zap (2.25 V at 50 ns and 1.53 V at 100 ns
-  at ss_hot), while the source still drives the rail, so the rail climbs to 10.7 V. It passes PS at
-  9.70 V and misses ND at 16.72 V (ss_cold), where the gate falls 9.2 V under the rail at the pad's peak.
+  at ss_hot), while the source still drives the rail, so the rail climbs to 10.7 V. The pad follows it
+  late: in the review's 3 us runs of the pad benches (section 6) PS reads 11.35 to 11.37 V and ND 10.82 to
+  11.46 V between 0.9 and 1.1 us at four corners, where the pad benches' 50 ns window reads 9.70 V and
+  9.64 V at ss_hot. The table gives the 3 us figures. The first run of this table read ND 16.72 V from an
+  operating point that had pre-charged the floating rail (section 6). The choice does not change, since
+  rc_inverter misses the droop and rail rows.
 - The three level triggers leave MESD's gate 4.9 to 7.3 V under the rail at the pad's peak, so PS and ND
   read 13.2 to 15.0 V.
 - The positive feedback did not latch. It lets go after the powered zap (0.500 uA at 10 us) and from the
@@ -168,11 +172,16 @@ below, and doc/design_review.rst, section 5, holds them as rows.
   release runs agree.
 - The wiring study of the pad_guard layout (doc/pad_guard.md, section 7) put MESD's hand strap
   resistance in series with its drain and source. On io_guard with rc_hold, ND at tt then read 15.6 V
-  with the rail at 10.7 V, because the one-shot did not turn MESD on. The outcome does not follow the
-  resistance: 1 mOhm in the drain and in the source reads 15.8 V, 10 mOhm 9.19 V, and none 9.17 V. It
-  was found after the choice and is not explained yet. The 10 mOhm case is held by a test and the 1 mOhm
-  case is a listed miss (strict xfail) in tests/test_clamp_triggers.py. The rail_clamp layout must
-  settle it before the trigger is signed off.
+  with the rail at 10.7 V, and the outcome did not follow the resistance (1 mOhm 15.8 V, 10 mOhm 9.19 V,
+  none 9.17 V). The waveforms showed the cause in the bench, not in the clamp: the operating point had
+  settled the floating pad and VSS on a second solution with the rail at 9.77 V before the zap, so the
+  detector saw no edge. Holding the pad at 0 V for the operating point moved the second solution to ND at
+  ss_cold (14.66 V, the rail at 9.32 V before the zap). The PS, PD and ND benches therefore start from
+  0 V (uic), as an unpowered part does, with only the HBM source's plate charged. NS keeps its operating
+  point, because from 0 V its floating VDD stops ngspice near 1.4 ns at ss_hot and ff_hot, and the clamp
+  carries none of its current. With the strap resistors every ND case now reads 9.17 to 9.23 V at tt, and
+  tests/test_clamp_triggers.py holds it under 10 V with 1, 10 and 33 mOhm in MESD's drain and source. The
+  io_guard signoff figures moved by under 0.1 mV.
 
 ## 7. Skewed corners
 
