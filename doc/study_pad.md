@@ -149,7 +149,7 @@ corners, with its corner, from the signoff runs of `make test` and `make study` 
 | pad_peak_nd | 10 V | 9.391 (ss_hot) | 7.154 (ss_hot) | 698.6 (ss_cold) | 717.0 (ff_hot) |
 
 The pad benches now start from 0 V, and PD and NS hold 10 pF across the rails (doc/study_triggers.md,
-section 6). In the signoff runs after that change (the CI log that follows commit 61eac03) the strips'
+section 6). In the signoff runs of the tree committed as 29dcb17 the strips'
 PD and NS read 0.3 to 0.7 V lower (PD 701.0 V and 727.6 V, NS 704.2 V and 721.6 V), and every other
 figure of the table is unchanged to the digits shown.
 
