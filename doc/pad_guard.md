@@ -54,9 +54,9 @@ The front devices stand in a column on the left, each in its own p+ substrate ri
 its PCell's n-well ring over nBuLay. The P-side fronts lie above the port line and the N-side front below
 it, so that the PAD pin lies between them and each zap crosses only its own side of the PAD bus. The P-side
 front with the larger current (the 4kv) is nearest the pin. D_N1 (a row of five, X band on top) stands
-beside the P-side fronts, and D_P2 (a row of five, mirrored, Y band on top) beside the N-side front. The
-rings abut, so their Metal1 joins every ring to VSS. R_P and R_N stand at the right in their own rings, each
-head on a via stack from Metal1 to TopMetal2. A Metal3 track joins the diodevss n-well rings (D_N2 and
+beside the 4kv, and D_P2 (a row of five, mirrored, Y band on top) beside D_N2. The diode groups' rings
+abut, so their Metal1 joins every ring to D_P2's VSS straps. R_P and R_N stand at the right in their own
+rings, bridged to the rows' rings on Metal1, each head on a via stack from Metal1 to TopMetal2. A Metal3 track joins the diodevss n-well rings (D_N2 and
 D_P2) to the last VDD sheet of D_N1.
 
 ### 4.2 Straps
