@@ -86,11 +86,8 @@ def test_run_without_resistance_fails(run):
         run.drop()
 
 
-def test_bank_and_fixed_parts():
-    _, vias = tech.interconnect()
-    assert pad_floor.Bank("TopVia2", 10, 1.0).drop() == pytest.approx(vias["TopVia2"] / 10)
-    with pytest.raises(ValueError):
-        pad_floor.Bank("TopVia2", 0, 1.0).drop()
+def test_fixed_part_refuses_negative_resistance():
+    assert pad_floor.Fixed("strap", 0.1, 2.0).drop() == pytest.approx(0.2)
     with pytest.raises(ValueError):
         pad_floor.Fixed("negative", -0.1, 1.0).drop()
 

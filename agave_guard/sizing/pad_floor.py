@@ -118,30 +118,13 @@ class Fixed:
 
 
 @dataclass(frozen=True)
-class Bank:
-    """Vias of one level in parallel, all carrying one current."""
-
-    level:    str
-    count:    int
-    current:  float
-
-    def drop(self):
-        _, vias = tech.interconnect()
-        if self.level not in vias:
-            raise ValueError(f"no resistance of {self.level} in the kit's ITF")
-        if self.count < 1:
-            raise ValueError(f"no {self.level} drawn for a strap that carries {self.current} A")
-        return vias[self.level] / self.count * self.current
-
-
-@dataclass(frozen=True)
 class Strap:
     """A net's route between device groups or to its port, as runs and via banks."""
 
     name:     str
     net:      str
     current:  float     # A into the strap at its port end
-    parts:    tuple     # Run, Bank and Fixed items in series
+    parts:    tuple     # Run and Fixed items in series
 
     def drop(self):
         return sum(part.drop() for part in self.parts)

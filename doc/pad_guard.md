@@ -44,7 +44,7 @@ perimeter and the kit's isolbox at the drawn 14.32 x 37.05 um (doc/study_pad.md,
 
 ## 4. Layout
 
-The cell is 134.2 x 120.4 um (16153 um2, signoff's area figure). The picture below is `make figures`.
+The cell is 134.2 x 120.4 um (16153 um2, signoff's area figure in the CI log of commit 0627103). The picture below is `make figures`.
 
 ![pad_guard](pad_guard.png)
 
@@ -93,11 +93,12 @@ PAD runs on TopMetal2 over the front pins and, 11.25 um wide, over the substrate
 VSS metal from Metal2 up lies under it (the report's `rail_metal_under_pad_bus_um2 = 0`). It crosses the
 rings' Metal1 between the fronts. The bus covers 1296 um2, of which 668 um2 lie over the fronts' own PAD
 pins, and its hand capacitance beyond them is 9.9 fF (area where no PAD metal lies beneath, and its whole
-outline as edge).
+outline as edge). These figures are `make sizing`'s output on commit b3462be, and the same stand in the
+CI log of commit 0627103.
 
 The junctions take 180.2 fF of the 300 fF row at 1 MHz (ss_hot, pad 3.3 V), which leaves 119.8 fF for
 PAD's metal. The schematic budget counted 118.4 fF (the gallery cells' PAD metal and a route estimate).
-The own extraction of the layout reads 111.9 fF on PAD, 7.9 fF under the room left.
+The own extraction of the layout reads 111.9 fF on PAD, 7.9 fF under the room left (the same run).
 
 ### 4.4 Rings
 
@@ -107,7 +108,8 @@ cell and on every gallery cell that holds a device. It finds each diode by its j
 emitter stripes of one ESD PCell taken together) and each MOS gate as Activ under GatPoly, and it passes a
 device only if the device lies wholly inside the hole of a closed loop of tap diffusion that carries
 contacts under Metal1 along its whole inner edge. An ESD PCell's own rings lie inside its recognition box
-and are the device's own terminals, so they do not count as a guard. On this cell the check finds 13
+and are the device's own terminals, so they do not count as a guard. In the CI log of commit 0627103 the
+check finds 13
 diodes, the schematic's count, each inside a ring. The planted fault no_ring
 (tests/cases/faults/no_ring.patch) deletes D_N1's ring in a copy, and the check then reports the five
 D_N1 diodes outside a closed ring. A MOS gate laid over a ring's inner edge is taken as inside, a listed
@@ -181,7 +183,8 @@ and the resistance meshes), and Magic's capacitance run about 3 s.
 ## 7. Pad peak with the extracted cell
 
 The pad-peak rows belong to io_guard, which is not laid out yet. `make study` runs
-`python -m agave_guard.analysis.pad_wiring`: io_guard's four pad modes at the five corners with this
+`python -m agave_guard.analysis.pad_wiring`, and the figures below are its output in the CI log of
+commit 0627103: io_guard's four pad modes at the five corners with this
 cell's extracted netlist in place of its schematic, and MESD of 4450 um with its gate at its drain and its
 hand strap resistance (0.066 Ohm, half in the drain and half in the source). Every run of both copies
 holds 10 pF between VDD and VSS, which stands for a real rail's decoupling. Without it the floating VDD of
