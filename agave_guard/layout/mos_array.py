@@ -18,6 +18,8 @@ GATE_CONT_Y1      = 0.23    # Cont.e 0.14 to Activ, poly enclosure 0.07
 METAL1_BAR_Y1     = 0.18    # M1.b 0.18 to the source and drain stripes
 METAL1_BAR_Y2     = 0.44
 TGO_OVER_POLY     = 0.34    # TGO.c
+SLIT_WIDTH        = 29.00   # widest metal piece, under Slt.c 30 um
+PIECE_GAP         = 2.00    # between the pieces of a wide half, TM2.b for the towers above
 
 
 def _boxes(cell, canvas, layer_name):
@@ -26,6 +28,21 @@ def _boxes(cell, canvas, layer_name):
         b = shape.bbox()
         boxes.append((b.left * draw.DBU, b.bottom * draw.DBU, b.right * draw.DBU, b.top * draw.DBU))
     return sorted(boxes)
+
+
+def pieces(box):
+    """A Metal4 half cut along x into pieces no wider than SLIT_WIDTH, the last one taking the remainder."""
+    x1, y1, x2, y2 = box
+    count = 1
+    while True:
+        width = int((x2 - x1 - (count - 1) * PIECE_GAP) / count / draw.GRID) * draw.GRID
+        last = x2 - x1 - (count - 1) * (width + PIECE_GAP)
+        if last <= SLIT_WIDTH + 1e-9:
+            break
+        count += 1
+    found = [(round(x1 + k * (width + PIECE_GAP), 3), y1, round(x1 + k * (width + PIECE_GAP) + width, 3), y2)
+             for k in range(count - 1)]
+    return found + [(round(x1 + (count - 1) * (width + PIECE_GAP), 3), y1, x2, y2)]
 
 
 def draw_device(canvas, array, x0=0.0, y0=0.0):
@@ -74,11 +91,12 @@ def draw_device(canvas, array, x0=0.0, y0=0.0):
         "S": (bx1, y0, middle - primitives.HALF_GAP / 2, y0 + w),
         "D": (middle + primitives.HALF_GAP / 2, y0, bx2, y0 + w),
     }
-    for net, (hx1, hy1, hx2, hy2) in halves.items():
-        canvas.rect("Metal4.drawing", hx1, hy1, hx2, hy2)
-        for band_net, by1, by2 in bands:
-            if band_net == net:
-                draw.via_array(canvas, "Via3.drawing", hx1, by1, hx2, by2)
+    for net, half in halves.items():
+        for hx1, hy1, hx2, hy2 in pieces(half):
+            canvas.rect("Metal4.drawing", hx1, hy1, hx2, hy2)
+            for band_net, by1, by2 in bands:
+                if band_net == net:
+                    draw.via_array(canvas, "Via3.drawing", hx1, by1, hx2, by2)
 
     # gate bar: poly joining the finger ends, contacted to Metal1
     gx1, gx2 = x0 + gates[0][0], x0 + gates[-1][2]
