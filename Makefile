@@ -10,7 +10,7 @@ PY_HDL21     := $(VENV_HDL21)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PYTHONPATH := $(CURDIR)
 
-CONFIGS      := signoff/primitives.toml signoff/pad_guard.toml signoff/io_guard.toml
+CONFIGS      := signoff/primitives.toml signoff/pad_guard.toml signoff/io_guard.toml signoff/rail_clamp.toml
 
 # clamp trigger candidates at schematic level: the chosen one and the reference
 # in make test, the others in make study (doc/study_triggers.md)
@@ -21,7 +21,7 @@ TRIGGERS_STUDY := diode_trigger positive_feedback double_detector
 STUDY_PAD    := probe strips_thesis strips_300f
 STUDY_IO     := probe strips_thesis strips_300f
 
-.PHONY: setup netlists gds extract rings figures sizing signoff study skewed dn2 test clean
+.PHONY: setup netlists gds extract clamp rings figures sizing signoff study skewed dn2 test clean
 
 # ---- environments -----------------------------------------------------------
 
@@ -48,6 +48,7 @@ netlists: $(VENV_HDL21)/.done
 gds: $(VENV)/.done
 	$(PY) -m agave_guard.layout.gallery --out build/gds
 	$(PY) -m agave_guard.blocks.pad_guard --out build/gds
+	$(PY) -m agave_guard.blocks.rail_clamp --out build/gds
 
 # own extraction of the cells Magic cannot extract (kit ESD diodes)
 ESD_CELLS = $(shell $(PY) -c 'from agave_guard.sizing import primitives; print(*primitives.ESD_ARRAYS)')
@@ -55,21 +56,33 @@ ESD_CELLS = $(shell $(PY) -c 'from agave_guard.sizing import primitives; print(*
 extract: gds netlists
 	@set -e; for cell in $(ESD_CELLS); do $(PY) -m agave_guard.extract $$cell; done
 	$(PY) -m agave_guard.extract pad_guard --schematic cells/pad_guard_esd.spice
+	$(PY) -m agave_guard.extract rail_clamp --schematic cells/rail_clamp_rc_hold.spice --grid 0.5
+
+# the rail clamp's views alone, which its planted faults rebuild
+clamp: $(VENV)/.done $(VENV_HDL21)/.done
+	$(PY) -m agave_guard.blocks.rail_clamp --out build/gds
+	$(PY_HDL21) -m agave_guard.circuits.rail_clamp --out cells
+	$(PY) -m agave_guard.extract rail_clamp --schematic cells/rail_clamp_rc_hold.spice --grid 0.5
 
 # the ring check on every built layout that holds a diode or a MOS gate
 RING_CELLS = $(shell $(PY) -c 'from agave_guard.sizing import primitives as p; \
-    print(*[c for c in p.gallery_cells() if c not in p.RPPD_STRINGS and c not in p.CMIM_ARRAYS])') pad_guard
+    print(*[c for c in p.gallery_cells() if c not in p.RPPD_STRINGS and c not in p.CMIM_ARRAYS])') pad_guard rail_clamp
 
 rings: gds
 	$(PY) -m agave_guard.checks.rings $(foreach cell,$(RING_CELLS),build/gds/$(cell).gds)
 
-figures: gds
+figures: gds extract
 	$(PY) -m agave_guard.layout.render build/gds/dpant_w20.gds doc/dpant_w20.png
 	$(PY) -m agave_guard.layout.render build/gds/rppd_x4.gds doc/rppd_x4.png
 	$(PY) -m agave_guard.layout.render build/gds/hvn_f4w5.gds doc/hvn_f4w5.png
 	$(PY) -m agave_guard.layout.render build/gds/cmim_cc4.gds doc/cmim_cc4.png
 	$(PY) -m agave_guard.layout.render build/gds/esd_vdd4_x1.gds doc/esd_vdd4_x1.png
 	$(PY) -m agave_guard.layout.render build/gds/pad_guard.gds doc/pad_guard.png
+	$(PY) -m agave_guard.layout.render build/gds/rail_clamp.gds doc/rail_clamp.png
+	$(PY) -m agave_guard.analysis.rail_waves power_on_fast build/extract/rail_clamp.spice \
+	    --plot doc/rail_clamp_power_on.png > /dev/null
+	$(PY) -m agave_guard.analysis.rail_waves hbm_rail build/extract/rail_clamp.spice \
+	    --plot doc/rail_clamp_hbm.png > /dev/null
 	$(PY) -m agave_guard.analysis.admittance --plot doc/admittance_r.png > /dev/null
 
 # ---- sizing -----------------------------------------------------------------
@@ -79,6 +92,7 @@ sizing: gds extract
 	$(PY) -m agave_guard.analysis.pad_budget
 	$(PY) -m agave_guard.analysis.pad_budget --version strips_300f
 	$(PY) -m agave_guard.analysis.pad_layout
+	$(PY) -m agave_guard.analysis.clamp_layout
 	$(PY) -m agave_guard.sizing.triggers
 	$(PY) -m agave_guard.sizing.level_triggers
 

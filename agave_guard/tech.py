@@ -33,6 +33,7 @@ MAGIC_LAYERS = {
 }
 SUBSTRATE_TYPES = ("pwell",)
 LEFT_OUT_TYPES  = ("alldiffhvnonfet", "*mimcap", "mimcc/m6")
+MIM_TYPE        = "*mimcap"     # a fringe rule onto it is kept apart, for the MIM top plate
 NOMINAL         = ""        # the variant "()" of the tech file
 
 # Magic spreads an edge's fringe over a halo as (2/pi) atan(k d), with k the
@@ -95,6 +96,7 @@ class Coefficients:
         self.sidewalls = {}
         self.overlaps = {}
         self.side_overlaps = {}
+        self.mim_side_overlaps = {}
         self.planes = {}
         self.plane_order = {}
         self.halo = None
@@ -182,6 +184,8 @@ class Coefficients:
             return
         other = _layer_of(words[3], line)
         self._plane(other, words[4], line)
+        if key == "defaultsideoverlap" and layer is not None and MIM_TYPE in words[3].split(","):
+            self.mim_side_overlaps[layer] = _number(words[5], line)
         if layer is None or other is None:
             return
         table = self.overlaps if key == "defaultoverlap" else self.side_overlaps
@@ -233,6 +237,10 @@ class Coefficients:
     def side_overlap(self, edge, other):
         """Fringe from an edge of one layer to another layer in aF/um, or 0 without a rule."""
         return self.side_overlaps.get((self._known(edge), self._known(other)), 0.0)
+
+    def mim_side_overlap(self, edge):
+        """Fringe from an edge onto a MIM top plate in aF/um, or 0 without a rule."""
+        return self.mim_side_overlaps.get(self._known(edge), 0.0)
 
     def fringe_rate(self, layer, other=None):
         """Halo rate k in 1/um: to the substrate, or to another layer by their overlap rule."""

@@ -18,6 +18,7 @@ def main(argv=None):
     parser.add_argument("--out", help="default build/extract/CELL.spice")
     parser.add_argument("--schematic", help="port order; default cells/CELL.spice")
     parser.add_argument("--no-resistance", action="store_true", help="keep every net whole")
+    parser.add_argument("--grid", type=float, default=0.25, help="resistance mesh pitch in um")
     parser.add_argument("--compare", action="store_true", help="also run Magic and print the per-net table")
     parser.add_argument("--tolerance", type=float, default=compare.TOLERANCE)
     parser.add_argument("--at-least", action="append", default=[], metavar="NET",
@@ -32,9 +33,11 @@ def main(argv=None):
 
     # extraction and netlist
     start = time.monotonic()
-    extraction = netlist.extract(cell, gds, schematic, folder, with_resistance=not args.no_resistance)
+    extraction = netlist.extract(cell, gds, schematic, folder, with_resistance=not args.no_resistance,
+                                 grid=args.grid)
     command = " ".join(["python -m agave_guard.extract", cell, "--gds", str(gds), "--out", str(out)]
-                       + (["--no-resistance"] if args.no_resistance else []))
+                       + (["--no-resistance"] if args.no_resistance else [])
+                       + (["--grid", f"{args.grid:g}"] if args.grid != 0.25 else []))
     netlist.write(extraction, out, command)
     print(f"{out}: {len(extraction.devices)} devices, "
           f"{sum(len(r) for r in extraction.resistors.values())} resistors, "

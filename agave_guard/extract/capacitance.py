@@ -10,12 +10,14 @@ import numpy as np
 
 from agave_guard import tech
 from agave_guard.extract import ExtractionError
+from agave_guard.extract.nets import MIM
 
 AF          = 1e-18
 TWO_OVER_PI = 2.0 / math.pi
 BODY        = "(device body)"
 WELL        = "NWell"
 PWELL       = "PWell"       # isolated p-well, a net of its own over nBuLay
+MIM_PLANE   = "cap1"        # Magic's plane of the MIM top plate
 
 
 # -----------------------------------------------------------------------------
@@ -159,12 +161,16 @@ def _spread(rate, near, far):
 # -----------------------------------------------------------------------------
 
 class _Rules:
-    """The kit's rules, with the isolated p-well as a conductor on the well plane.
+    """The kit's rules, with the isolated p-well and the MIM top plate as conductors.
 
     The extract tech gives the pwell type exactly the substrate's area and
     perimeter values, and Magic puts a p-well over nBuLay on its own node. So
     a layer over the isolated p-well couples to that well's net by the
     substrate values, where the tech itself knows pwell only as the substrate.
+
+    The MIM top plate lies on its own plane between Metal5 and TopMetal1. It
+    couples to nothing by area, because the plate over its Metal5 is the
+    cap_cmim itself, but it shields what lies above it from Metal5.
     """
 
     def __init__(self, rules):
@@ -175,9 +181,13 @@ class _Rules:
         return self.rules.sources()
 
     def conductors(self):
-        return sorted(self.rules.conductors() + [PWELL], key=self.level)
+        return sorted(self.rules.conductors() + [PWELL, MIM], key=self.level)
 
     def level(self, layer):
+        if layer == MIM:
+            if MIM_PLANE not in self.rules.plane_order:
+                raise ExtractionError(f"the extract tech has no planeorder of {MIM_PLANE}")
+            return self.rules.plane_order[MIM_PLANE]
         return self.rules.level(WELL if layer == PWELL else layer)
 
     def area(self, layer):
@@ -190,12 +200,18 @@ class _Rules:
         return self.rules.sidewall(layer)
 
     def overlap(self, upper, lower):
+        if MIM in (upper, lower):
+            return 0.0
         return self.rules.area(upper) if lower == PWELL else self.rules.overlap(upper, lower)
 
     def side_overlap(self, edge, other):
+        if other == MIM:
+            return self.rules.mim_side_overlap(edge)
         return self.rules.perimeter(edge) if other == PWELL else self.rules.side_overlap(edge, other)
 
     def fringe_rate(self, layer, other=None):
+        if other == MIM:
+            return self.rules.fringe_rate(layer, "Metal5") if self.rules.mim_side_overlap(layer) else 0.0
         return self.rules.fringe_rate(layer, None if other == PWELL else other)
 
 
@@ -213,6 +229,15 @@ class _Extractor:
         self.body = len(self.names) - 1
         self.bodies = nets.bodies
         self.result = Capacitance(substrate=nets.substrate)
+
+        # Edges of a gate on its own source or drain take no fringe, because
+        # Magic counts none there.
+        self.joined = dict(nets.bodies)
+        diffusion = db.Region()
+        for region in nets.diffusion.values():
+            diffusion += region
+        if not diffusion.is_empty():
+            self.joined["GatPoly"] = (self.joined.get("GatPoly", db.Region()) + diffusion).merged()
 
         # conductors present, device bodies as shields
         self.layers = {}
@@ -259,13 +284,13 @@ class _Extractor:
         level = self.rules.level(layer)
         below = [lv for lv in reversed(self.levels) if lv < level]
         above = [lv for lv in self.levels if lv > level]
-        body = self.bodies.get(layer)
+        joined = self.joined.get(layer)
         for index, region in self.layers[layer]:
             if index == self.body:
                 continue
             edges = region.edges()
-            if body is not None:
-                edges = (region + body).merged().edges() & edges
+            if joined is not None:
+                edges = (region + joined).merged().edges() & edges
             for edge in edges.each():
                 self._edge(layer, index, edge, below, above)
 

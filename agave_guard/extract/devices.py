@@ -10,8 +10,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from agave_guard import kit
+from agave_guard import kit, spice
 from agave_guard.extract import ExtractionError
+from agave_guard.extract.nets import MIM
 
 TIMEOUT_S = 600
 
@@ -23,6 +24,8 @@ KINDS = {
     "idiodevss": ("D", ("C", "B", "E"), ("C", "B", "E")),
     "antenna":   ("D", ("A", "C"),      ("A", "C")),
     "res":       ("R", ("A", "B", "W"), ("A", "B", "W")),
+    "mos":       ("M", ("S", "G", "D", "B"), ("D", "G", "S", "B")),
+    "cmim":      ("C", ("A", "B"),      ("A", "B")),
 }
 MODELS = {
     "diodevdd_2kv":  "diodevdd",  "diodevdd_4kv":  "diodevdd",
@@ -30,6 +33,8 @@ MODELS = {
     "idiodevss_2kv": "idiodevss", "idiodevss_4kv": "idiodevss",
     "dantenna":      "antenna",   "dpantenna":     "antenna",
     "rppd":          "res",       "rsil":          "res",      "rhigh": "res",
+    "sg13_hv_nmos":  "mos",       "sg13_hv_pmos":  "mos",
+    "cap_cmim":      "cmim",
 }
 
 # Diffusion under an ESD diode's contacts, by terminal (the deck's derivations)
@@ -40,6 +45,10 @@ ESD_DIFFUSION = {
 }
 ISOLATED    = ("idiodevss",)    # families drawn over nBuLay
 ESD_STRIPES = {1: "2kv", 2: "4kv"}
+
+# MOS model by the diffusion beside its gate, under ThickGateOx
+MOS_DIFFUSION = {"ndiff_field": "sg13_hv_nmos", "ndiff_isolated": "sg13_hv_nmos", "pdiff_well": "sg13_hv_pmos"}
+SIZE_TOLERANCE_UM = 0.001       # drawn W, L or plate edge against the deck's
 
 
 @dataclass
@@ -52,11 +61,15 @@ class Device:
     params: dict
     multiplier: int = 1
     own: dict = field(default_factory=dict)         # deck terminal -> own net
-    contacts: dict = field(default_factory=dict)    # deck terminal -> its Cont shapes
+    contacts: dict = field(default_factory=dict)    # deck terminal -> its Cont shapes, or plate metal
+    metals: dict = field(default_factory=dict)      # deck terminal -> layer of its contacts, if not Metal1
 
     @property
     def kind(self):
         return MODELS[self.model]
+
+    def metal(self, term):
+        return self.metals.get(term, "Metal1")
 
     def kit_order(self):
         """Own nets in the kit subcircuit's terminal order."""
@@ -110,15 +123,16 @@ def _net(token):
     return token.replace("\\", "")
 
 
-def multiplier(params, line, source="deck"):
-    """The whole count of an instance's m, quoted or not; 1 when it has none."""
-    text = params.get("m", "1").strip("'\"")
+def multiplier(params, line, source="deck", key="m"):
+    """The whole count of an instance's m, or of another count such as ng; 1 when it has none."""
+    text = params.get(key, "1").strip("'\"")
+    what = "multiplier" if key == "m" else f"count {key}"
     try:
         value = float(text)
     except ValueError:
-        raise ExtractionError(f"unreadable multiplier {text!r} in {source} line: {line}") from None
+        raise ExtractionError(f"unreadable {what} {text!r} in {source} line: {line}") from None
     if value < 1 or value != int(value):
-        raise ExtractionError(f"multiplier {text} is no whole count in {source} line: {line}")
+        raise ExtractionError(f"{what} {text} is no whole count in {source} line: {line}")
     return int(value)
 
 
@@ -200,8 +214,10 @@ class _Outline:
     kind: str
     model: str
     centre: tuple
-    nets: dict            # terminal -> own net, or a set of nets for a resistor
-    contacts: dict        # own net -> Cont Region
+    nets: dict            # terminal -> own net
+    contacts: dict        # terminal -> Cont Region, or the plate's metal
+    metals: dict = field(default_factory=dict)      # terminal -> layer of its contacts, if not Metal1
+    size: tuple = None    # (w, l) in um of a MOS finger or a MIM plate
 
 
 def _contact_nets(nets, region):
@@ -212,6 +228,16 @@ def _contact_nets(nets, region):
         if not part.is_empty():
             found[name] = part
     return found
+
+
+def _nets_over(nets, layer, region):
+    """Own nets with shapes of a layer overlapping a region."""
+    return [name for name in nets.names() if not (nets.region(name, layer) & region).is_empty()]
+
+
+def _centre(polygon):
+    box = polygon.bbox()
+    return (box.center().x, box.center().y)
 
 
 def _esd_outline(nets, polygon):
@@ -234,11 +260,8 @@ def _esd_outline(nets, polygon):
         if len(found) != 1:
             raise ExtractionError(f"{family} terminal {term} at {polygon.bbox()} reaches nets {sorted(found)}")
         (net, region), = found.items()
-        if net in contacts:
-            raise ExtractionError(f"{family} at {polygon.bbox()} has two terminals on net {net}")
-        own[term], contacts[net] = net, region
-    box = polygon.bbox()
-    return _Outline(family, f"{family}_{ESD_STRIPES[count]}", (box.center().x, box.center().y), own, contacts)
+        own[term], contacts[term] = net, region
+    return _Outline(family, f"{family}_{ESD_STRIPES[count]}", _centre(polygon), own, contacts)
 
 
 def _res_outline(nets, polygon):
@@ -246,28 +269,154 @@ def _res_outline(nets, polygon):
     found = _contact_nets(nets, region)
     if len(found) != 2:
         raise ExtractionError(f"resistor poly at {polygon.bbox()} has contacts on nets {sorted(found)}")
+    (first, first_contacts), (second, second_contacts) = sorted(found.items())
+    return _Outline("res", None, _centre(polygon), {"A": first, "B": second},
+                    {"A": first_contacts, "B": second_contacts})
+
+
+def _mos_sides(nets, polygon):
+    """The diffusion kind beside a gate, its two sides, and the gate's length and width in dbu."""
+    region = db.Region(polygon)
     box = polygon.bbox()
-    return _Outline("res", None, (box.center().x, box.center().y), set(found), found)
+    sides, kinds = [], set()
+    for kind, diffusion in nets.diffusion.items():
+        for side in diffusion.interacting(region).each():
+            sides.append(side)
+            kinds.add(kind)
+    if len(sides) != 2 or len(kinds) != 1:
+        raise ExtractionError(f"MOS gate at {box} lies between {len(sides)} diffusion regions of {sorted(kinds)}")
+    kind = kinds.pop()
+    if kind not in MOS_DIFFUSION:
+        raise ExtractionError(f"MOS gate at {box} lies on {kind}")
+    left, right = sorted(sides, key=lambda side: (side.bbox().center().x, side.bbox().center().y))
+    if left.bbox().right <= box.left and right.bbox().left >= box.right:
+        return kind, left, right, box.width(), box.height()
+    low, high = sorted(sides, key=lambda side: side.bbox().center().y)
+    if low.bbox().top <= box.bottom and high.bbox().bottom >= box.top:
+        return kind, low, high, box.height(), box.width()
+    raise ExtractionError(f"MOS gate at {box} has no diffusion on two opposite sides")
+
+
+def _mos_outline(nets, polygon):
+    """A finger: source and drain on the diffusion beside the gate, the gate on its contacted poly."""
+    region = db.Region(polygon)
+    box = polygon.bbox()
+    if not polygon.is_box():
+        raise ExtractionError(f"MOS gate at {box} is not a rectangle")
+    if not (region - nets.thick).is_empty():
+        raise ExtractionError(f"MOS gate at {box} lies outside ThickGateOx; only sg13_hv MOS are extracted")
+    kind, first, second, length, width = _mos_sides(nets, polygon)
+    model = MOS_DIFFUSION[kind]
+
+    # source and drain, each with the contacts on its own diffusion
+    own, contacts = {}, {}
+    for term, side in (("S", first), ("D", second)):
+        side = db.Region(side)
+        found = _nets_over(nets, "Activ", side)
+        if len(found) != 1:
+            raise ExtractionError(f"{model} {term} beside the gate at {box} lies on nets {found}")
+        own[term] = found[0]
+        part = nets.region(found[0], "Cont") & side
+        if not part.is_empty():
+            contacts[term] = part
+
+    # gate, with the contacts on the poly that joins it
+    found = _nets_over(nets, "GatPoly", region)
+    if len(found) != 1:
+        raise ExtractionError(f"{model} gate at {box} lies on nets {found}")
+    own["G"] = found[0]
+    poly = nets.region(found[0], "GatPoly").interacting(region)
+    part = nets.region(found[0], "Cont") & poly
+    if not part.is_empty():
+        contacts["G"] = part
+
+    # bulk: the substrate, the isolated p-well or the n-well
+    if kind == "ndiff_field":
+        if nets.substrate is None:
+            raise ExtractionError(f"{model} at {box}: the layout has no substrate tap")
+        own["B"] = nets.substrate
+    else:
+        well = "NWell" if kind == "pdiff_well" else "PWell"
+        found = [name for name in nets.names()
+                 if not nets.region(name, well).is_empty() and (region - nets.region(name, well)).is_empty()]
+        if len(found) != 1:
+            raise ExtractionError(f"{model} at {box} lies in {well} of nets {found}")
+        own["B"] = found[0]
+    size = (width * nets.dbu, length * nets.dbu)
+    return _Outline("mos", model, _centre(polygon), own, contacts, size=size)
+
+
+def _cmim_outline(nets, polygon):
+    """A MIM plate: plus on TopMetal1 over its Vmim, minus on the Metal5 under it."""
+    region = db.Region(polygon)
+    box = polygon.bbox()
+    if not polygon.is_box():
+        raise ExtractionError(f"MIM at {box} is not a rectangle")
+    plus = _nets_over(nets, MIM, region)
+    minus = _nets_over(nets, "Metal5", region)
+    top = nets.region(plus[0], "TopMetal1") & nets.region(plus[0], "Vmim") & region if plus else db.Region()
+    if top.is_empty():
+        raise ExtractionError(f"cap_cmim at {box} has no Vmim to TopMetal1")
+    if len(plus) != 1 or len(minus) != 1 or plus == minus:
+        raise ExtractionError(f"cap_cmim at {box} has its top plate on nets {plus} and its bottom on {minus}")
+    bottom = nets.region(minus[0], "Metal5") & region
+    size = (box.width() * nets.dbu, box.height() * nets.dbu)
+    return _Outline("cmim", "cap_cmim", _centre(polygon), {"A": plus[0], "B": minus[0]},
+                    {"A": top, "B": bottom}, {"A": "TopMetal1", "B": "Metal5"}, size)
 
 
 def _outlines(nets):
     found = [_esd_outline(nets, polygon) for polygon in nets.outlines.get("esd", [])]
     found += [_res_outline(nets, polygon) for polygon in nets.outlines.get("res", [])]
+    found += [_mos_outline(nets, polygon) for polygon in nets.outlines.get("mos", [])]
+    found += [_cmim_outline(nets, polygon) for polygon in nets.outlines.get("cmim", [])]
     return sorted(found, key=lambda outline: (outline.centre[1], outline.centre[0]))
 
 
-def _fits(device, outline, mapping, owners):
-    """Own nets of the device's terminals if the outline fits, else None."""
+# -----------------------------------------------------------------------------
+# Deck devices onto outlines
+# -----------------------------------------------------------------------------
+
+def _um(device, key):
+    try:
+        return spice.number(device.params[key], f"{device.name} {key}") * 1e6
+    except (KeyError, spice.NumberError) as error:
+        raise ExtractionError(f"{device.name} {device.model}: no readable {key} ({error})") from None
+
+
+def _same_size(device, outline):
+    """W and L of a finger, or the plate's two edges either way round."""
+    drawn = outline.size
+    deck = (_um(device, "w"), _um(device, "l"))
+    if device.kind == "cmim":
+        drawn, deck = sorted(drawn), sorted(deck)
+    return all(abs(a - b) <= SIZE_TOLERANCE_UM for a, b in zip(drawn, deck))
+
+
+def _swapped(terms, a, b):
+    return {(b if term == a else a if term == b else term): value for term, value in terms.items()}
+
+
+def _candidates(device, outline):
+    """(own nets, contacts) by terminal for each way round the outline can take the device."""
     if device.kind in ESD_DIFFUSION:
-        if outline.model != device.model:
-            return None
-        candidates = [dict(outline.nets)]
-    elif device.kind == "res" and outline.kind == "res":
-        first, second = sorted(outline.nets)
-        candidates = [{"A": first, "B": second}, {"A": second, "B": first}]
-    else:
-        return None
-    for own in candidates:
+        return [(outline.nets, outline.contacts)] if outline.model == device.model else []
+    if device.kind != outline.kind:
+        return []
+    if device.kind == "res":
+        return [(outline.nets, outline.contacts), (_swapped(outline.nets, "A", "B"),
+                                                   _swapped(outline.contacts, "A", "B"))]
+    if outline.model != device.model or not _same_size(device, outline):
+        return []
+    if device.kind == "mos":
+        return [(outline.nets, outline.contacts), (_swapped(outline.nets, "S", "D"),
+                                                   _swapped(outline.contacts, "S", "D"))]
+    return [(outline.nets, outline.contacts)]
+
+
+def _fits(device, outline, mapping, owners):
+    """Own nets and contacts of the device's terminals if the outline fits, else None."""
+    for own, contacts in _candidates(device, outline):
         trial = dict(mapping)
         taken = dict(owners)
         fitting = True
@@ -279,16 +428,16 @@ def _fits(device, outline, mapping, owners):
             trial[deck_net] = own_net
             taken[own_net] = deck_net
         if fitting:
-            return own
+            return own, contacts
     return None
 
 
 def attach(devices, nets):
     """Give each deck device its own nets and contacts, by outline and net names."""
     outlines = _outlines(nets)
-    supported = [device for device in devices if device.kind in ESD_DIFFUSION or device.kind == "res"]
+    supported = [device for device in devices if device.kind in KINDS]
     if len(outlines) != len(supported):
-        raise ExtractionError(f"{nets.cell}: the deck found {len(supported)} diodes and resistors, "
+        raise ExtractionError(f"{nets.cell}: the deck found {len(supported)} devices, "
                               f"the layout holds {len(outlines)} outlines")
 
     # labelled nets keep their names on both sides
@@ -297,14 +446,16 @@ def attach(devices, nets):
     free = list(outlines)
     for device in supported:
         for outline in free:
-            own = _fits(device, outline, mapping, owners)
-            if own is None:
+            fit = _fits(device, outline, mapping, owners)
+            if fit is None:
                 continue
+            own, contacts = fit
             for term, own_net in own.items():
                 mapping[device.nets[term]] = own_net
                 owners[own_net] = device.nets[term]
             device.own = dict(own)
-            device.contacts = {term: outline.contacts[own_net] for term, own_net in own.items()}
+            device.contacts = dict(contacts)
+            device.metals = dict(outline.metals)
             free.remove(outline)
             break
         else:
@@ -324,7 +475,4 @@ def attach(devices, nets):
 def extract(gds, cell, nets, folder):
     """Devices of the layout, each with its own nets in the kit's terminal order."""
     devices = read_netlist(run_deck(gds, cell, folder), cell)
-    unknown = [device for device in devices if device.kind not in ESD_DIFFUSION and device.kind != "res"]
-    if unknown:
-        raise ExtractionError(f"{cell}: no own terminals for {', '.join(d.model for d in unknown)}")
     return attach(devices, nets)

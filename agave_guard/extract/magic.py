@@ -30,6 +30,11 @@ MAGIC_TYPES = {
     "pdif": "Activ", "ndif": "Activ", "pdiff": "Activ", "ndiff": "Activ",
     "psd": "Activ", "nsd": "Activ", "ppd": "Activ", "nnd": "Activ",
     "ptap": "Activ", "ntap": "Activ",
+    "hvndif": "Activ", "hvpdif": "Activ", "hvnsd": "Activ", "hvpsd": "Activ",
+    "hvnnd": "Activ", "hvppd": "Activ", "hvntap": "Activ", "hvptap": "Activ",
+    "nfet": "GatPoly", "pfet": "GatPoly", "nmos": "GatPoly", "pmos": "GatPoly",
+    "hvnfet": "GatPoly", "hvpfet": "GatPoly", "hvnmos": "GatPoly", "hvpmos": "GatPoly",
+    "mim": "MIM", "capm": "MIM", "mimcap": "MIM", "capmc": "TopMetal1", "mimcc": "TopMetal1",
 }
 
 SCRIPT = """\

@@ -29,7 +29,6 @@ class CellExtraction:
     capacitance: capacitance.Capacitance
     resistors: dict = field(default_factory=dict)     # net -> [(node_a, node_b, ohms)]
     nodes: dict = field(default_factory=dict)         # (device, terminal) -> node
-    lumps: dict = field(default_factory=dict)         # net without a pin -> node of its capacitance
 
 
 # -----------------------------------------------------------------------------
@@ -76,10 +75,16 @@ def schematic_devices(path, cell):
         if keyword[0] != "x" or len(positional) < 3 or model not in devices.MODELS:
             raise ExtractionError(f"no kit device of the own extraction in schematic line: {line}")
         nets = positional[1:-1]
-        terminals = devices.KINDS[devices.MODELS[model]][2]
+        kind = devices.MODELS[model]
+        terminals = devices.KINDS[kind][2]
         if len(nets) != len(terminals):
             raise ExtractionError(f"{model} wants {len(terminals)} nets in schematic line: {line}")
-        found.append(names.Instance(words[0], model, nets, devices.multiplier(params, line, "schematic")))
+
+        # a MOS of ng fingers is drawn as ng one-finger devices
+        count = devices.multiplier(params, line, "schematic")
+        if kind == "mos":
+            count *= devices.multiplier(params, line, "schematic", key="ng")
+        found.append(names.Instance(words[0], model, nets, count))
     return found
 
 
@@ -129,6 +134,49 @@ def _central(resistors):
     return nodes[int(np.argmin(effective.sum(axis=1)))]
 
 
+def _terminal_groups(extraction, net, pin_layer, pin, reach):
+    """Device terminals of one net that share a node: {node: (layer, contacts)}.
+
+    Terminals whose contacts overlap, such as two fingers on one diffusion
+    column or every finger on one gate bar, take one node, named after the
+    first device. Contacts touching the pin on its own layer are the port node.
+    """
+    groups = {}      # node -> [layer, Region, [(device, term)]]
+    for device in extraction.devices:
+        for term, own in device.own.items():
+            if own != net or term not in device.contacts:
+                continue
+            layer, contacts = device.metal(term), device.contacts[term]
+            if pin_layer == layer and not (pin.sized(reach) & contacts).is_empty():
+                continue
+
+            # merge every group it overlaps into the first
+            shared = [node for node, (other_layer, region, _) in groups.items()
+                      if other_layer == layer and not (region & contacts).is_empty()]
+            if shared:
+                node = shared[0]
+                for other in shared[1:]:
+                    _, region, members = groups.pop(other)
+                    groups[node][1] += region
+                    groups[node][2] += members
+                groups[node][1] += contacts
+                groups[node][2].append((device, term))
+                continue
+            node = _node(net, device)
+            if node in groups:
+                node += term
+            if node in groups:
+                raise ExtractionError(f"{device.name} has two terminals {term} on {net}")
+            groups[node] = [layer, contacts.dup(), [(device, term)]]
+
+    found = {}
+    for node, (layer, region, members) in groups.items():
+        found[node] = (layer, region.merged())
+        for device, term in members:
+            extraction.nodes[(device.name, term)] = node
+    return found
+
+
 def _resistance(extraction, grid):
     layout = extraction.nets
     reach = round(grid / layout.dbu)
@@ -136,21 +184,14 @@ def _resistance(extraction, grid):
     for net in hbm + _inner_nets(extraction, hbm):
         pin_layer, pin = layout.pin(net) if net in hbm else (None, None)
         terminals = {net: (pin_layer, pin)} if pin is not None else {}
-        for device in extraction.devices:
-            for term, own in device.own.items():
-                if own != net or term not in device.contacts:
-                    continue
-                contacts = device.contacts[term]
-
-                # contacts under the pin itself are the port node
-                if pin_layer == "Metal1" and not (pin.sized(reach) & contacts).is_empty():
-                    continue
-                node = _node(net, device)
-                if node in terminals:
-                    raise ExtractionError(f"{device.name} has two terminals on {net}")
-                terminals[node] = ("Metal1", contacts)
-                extraction.nodes[(device.name, term)] = node
+        groups = _terminal_groups(extraction, net, pin_layer, pin, reach)
+        clash = [node for node in groups if node in terminals]
+        if clash:
+            raise ExtractionError(f"device node {clash[0]} takes the name of the port {net}")
+        terminals.update(groups)
         if len(terminals) < 2:
+            if pin is None:
+                _rename_node(extraction, net, next(iter(terminals), None), net)
             continue
         layers = {name: layout.region(net, name) for name in nets.METALS}
         layers = {name: region for name, region in layers.items() if not region.is_empty()}
@@ -161,10 +202,41 @@ def _resistance(extraction, grid):
                 vias[name] = (lower, upper, region)
         extraction.resistors[net] = resistance.reduce(layers, vias, terminals, grid)
 
-        # A net without a pin has no node of its own name, so its capacitance
-        # goes to its most central device node to keep every node tied.
+        # A net without a pin takes its own name at its most central device
+        # node, which holds its capacitance and lets a deck reach it by name.
         if pin is None:
-            extraction.lumps[net] = _central(extraction.resistors[net])
+            _rename_node(extraction, net, _central(extraction.resistors[net]), net)
+
+
+def _rename_node(extraction, net, node, name):
+    if node is None or node == name:
+        return
+    extraction.resistors[net] = [(name if a == node else a, name if b == node else b, ohms)
+                                 for a, b, ohms in extraction.resistors.get(net, [])]
+    for key, value in extraction.nodes.items():
+        if value == node:
+            extraction.nodes[key] = name
+
+
+def strap_resistance(extraction, net):
+    """Power-equivalent resistance in ohms from every MOS finger's node on a net to the net's port.
+
+    Each finger takes an equal current, so a diffusion column shared by two
+    fingers takes two shares.
+    """
+    if net not in extraction.ports:
+        raise ExtractionError(f"{extraction.cell} has no port {net}")
+    fingers = []
+    for device in extraction.devices:
+        if device.kind != "mos":
+            continue
+        terms = [term for term in ("S", "D") if device.own[term] == net]
+        if len(terms) != 1:
+            continue
+        fingers.append(extraction.nodes.get((device.name, terms[0]), net))
+    if not fingers:
+        raise ExtractionError(f"{extraction.cell}: no MOS finger has one channel end on {net}")
+    return resistance.equal_share(extraction.resistors.get(net, []), fingers, net)
 
 
 def extract(cell, gds, schematic, folder, with_resistance=True, grid=0.25):
@@ -191,6 +263,10 @@ def extract(cell, gds, schematic, folder, with_resistance=True, grid=0.25):
 def _params(device):
     if device.kind == "res":
         return [f"w={device.params['w']}", f"l={device.params['l']}", f"b={device.params.get('b', '0')}"]
+    if device.kind == "mos":
+        return [f"w={device.params['w']}", f"l={device.params['l']}", "ng=1"]
+    if device.kind == "cmim":
+        return [f"w={device.params['w']}", f"l={device.params['l']}"]
     return []
 
 
@@ -220,21 +296,20 @@ def lines(extraction, command):
             text.append(f"R{count} {a} {b} {ohms:.6g}")
 
     count = 0
-    lump = extraction.lumps
     for net, value in sorted(cap.ground.items()):
         if value:
             count += 1
-            text.append(f"C{count} {lump.get(net, net)} {ground} {_farads(value)}")
+            text.append(f"C{count} {net} {ground} {_farads(value)}")
     for (a, b), value in sorted(cap.coupling.items()):
         if value:
             count += 1
-            text.append(f"C{count} {lump.get(a, a)} {lump.get(b, b)} {_farads(value)}")
+            text.append(f"C{count} {a} {b} {_farads(value)}")
     if cap.body:
         text.append("* coupling to resistor bodies, lumped to the substrate")
         for net, value in sorted(cap.body.items()):
             if value:
                 count += 1
-                text.append(f"C{count} {lump.get(net, net)} {ground} {_farads(value)}")
+                text.append(f"C{count} {net} {ground} {_farads(value)}")
     text.append(f".ends {extraction.cell}")
 
     # the project's own device subcircuits, which the kit does not hold
@@ -295,12 +370,23 @@ def _value(text, line):
     return float(match.group(1)) * SCALES[match.group(2)]
 
 
-def read_capacitance(path):
-    """Capacitors of an own netlist by net, each resistor network joined to its port or net name."""
+@dataclass
+class Elements:
+    """The cell's statements of an own netlist: ports, instances, resistors and capacitors."""
+
+    substrate: str
+    ports:     list
+    instances: list      # (name, [nodes], model, {parameter: value})
+    resistors: list      # (node_a, node_b, ohms)
+    capacitors: list     # (node_a, node_b, farads)
+
+
+def read_elements(path):
+    """Every statement of the cell in an own netlist; any other line fails."""
     path = Path(path)
     if not path.is_file():
         raise ExtractionError(f"netlist missing: {path}")
-    substrate, ports, resistors, capacitors = None, None, [], []
+    substrate, ports, instances, resistors, capacitors = None, None, [], [], []
     own, ended = None, False
     for line in path.read_text().splitlines():
         text = line.strip()
@@ -321,13 +407,23 @@ def read_capacitance(path):
         elif words[0].lower() == ".ends":
             ended = True
         elif head == "X":
-            continue
+            positional = [word for word in words if "=" not in word]
+            params = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            if len(positional) < 3:
+                raise ExtractionError(f"unreadable instance in {path}: {line}")
+            instances.append((words[0], positional[1:-1], positional[-1], params))
         elif head in "RC" and len(words) == 4:
             (resistors if head == "R" else capacitors).append((words[1], words[2], _value(words[3], line)))
         else:
             raise ExtractionError(f"unreadable line in {path}: {line}")
     if ports is None or substrate is None:
         raise ExtractionError(f"{path} lacks its .subckt line or its substrate comment")
+    return Elements(substrate, ports, instances, resistors, capacitors)
+
+
+def node_nets(elements, where):
+    """{node: net} for every node of a wiring network, joined to its port or net name."""
+    ports = elements.ports
 
     # nodes joined by wiring resistors take their port's name
     parent = {}
@@ -337,12 +433,12 @@ def read_capacitance(path):
             node = parent[node]
         return node
 
-    for a, b, _ in resistors:
+    for a, b, _ in elements.resistors:
         ra, rb = root(a), root(b)
         if ra == rb:
             continue
         if ra in ports and rb in ports:
-            raise ExtractionError(f"a wiring resistor joins ports {ra} and {rb} in {path}")
+            raise ExtractionError(f"a wiring resistor joins ports {ra} and {rb} in {where}")
         if ra in ports:
             parent[rb] = ra
         else:
@@ -362,16 +458,19 @@ def read_capacitance(path):
         if len(found) != 1:
             found = {node for node in group if all(other.startswith(node + "_") for other in group - {node})}
         if len(found) != 1:
-            raise ExtractionError(f"wiring resistors join nodes {sorted(group)} of no one net in {path}")
+            raise ExtractionError(f"wiring resistors join nodes {sorted(group)} of no one net in {where}")
         named[top] = found.pop()
+    return {node: named.get(root(node), root(node)) for node in list(parent) + list(members)}
 
-    def net(node):
-        top = root(node)
-        return named.get(top, top)
 
+def read_capacitance(path):
+    """Capacitors of an own netlist by net, each resistor network joined to its port or net name."""
+    elements = read_elements(path)
+    nets_of = node_nets(elements, path)
+    substrate = elements.substrate
     result = capacitance.Capacitance(substrate=None if substrate == GROUND else substrate)
-    for a, b, farads in capacitors:
-        a, b = net(a), net(b)
+    for a, b, farads in elements.capacitors:
+        a, b = nets_of.get(a, a), nets_of.get(b, b)
         if a == b:
             raise ExtractionError(f"capacitor across one net {a} in {path}")
         if GROUND in (a, b):

@@ -20,6 +20,7 @@ VIAS = (
     ("TopVia2", "TopMetal1", "TopMetal2"),
 )
 SUBSTRATE = "substrate"
+MIM       = "MIM"       # cap_cmim top plate, joined to TopMetal1 by Vmim
 
 
 @dataclass
@@ -35,6 +36,7 @@ class Nets:
     bodies: dict = field(default_factory=dict)        # layer -> Region of device bodies
     buried: db.Region = field(default_factory=db.Region)  # nBuLay, flat
     outlines: dict = field(default_factory=dict)      # device kind -> [Polygon]
+    thick: db.Region = field(default_factory=db.Region)  # ThickGateOx, flat
     layout_regions: dict = field(default_factory=dict)  # "Metal1.pin" -> Region
 
     def names(self):
@@ -118,6 +120,10 @@ def _kinds(nwell, nbulay, activ, psd, poly):
 def extract(gds, cell=None):
     """Nets of a cell with the shapes that carry capacitance and current."""
     layout, top = read_top(gds, cell)
+
+    # Flattened first: a net that lies wholly inside a subcell, such as the
+    # inner node of a resistor string, is otherwise a net of that subcell alone.
+    top.flatten(True)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
     def drawn(name):
@@ -134,18 +140,22 @@ def extract(gds, cell=None):
     poly = drawn("GatPoly.drawing")
     polyres = drawn("PolyRes.drawing")
     cont = drawn("Cont.drawing")
+    mim = drawn("MIM.drawing")
+    vmim = drawn("Vmim.drawing")
     metals = {name: drawn(f"{name}.drawing") for name in METALS}
     vias = {name: drawn(f"{name}.drawing") for name, _, _ in VIAS}
     texts = {name: text(f"{name}.text") for name in METALS}
     nwell_text = text("NWell.text")
 
-    # diffusion, isolated p-well and poly left as wiring
+    # diffusion, isolated p-well, poly left as wiring and MOS gates
     kinds, isolated = _kinds(nwell, nbulay, activ, psd, poly)
     poly_wire = poly - activ - polyres
+    gate = (poly & activ) - polyres
     for name, region in kinds.items():
         l2n.register(region, name)
     l2n.register(isolated, "pwell_isolated")
     l2n.register(poly_wire, "poly_wire")
+    l2n.register(gate, "gate")
 
     # connectivity
     l2n.connect(nwell)
@@ -159,6 +169,12 @@ def extract(gds, cell=None):
     l2n.connect_global(kinds["ptap"], SUBSTRATE)
     l2n.connect(poly_wire)
     l2n.connect(poly_wire, cont)
+    l2n.connect(gate)
+    l2n.connect(gate, poly_wire)
+    l2n.connect(mim)
+    l2n.connect(mim, vmim)
+    l2n.connect(vmim)
+    l2n.connect(vmim, metals["TopMetal1"])
     l2n.connect(cont)
     l2n.connect(cont, metals["Metal1"])
     for name in METALS:
@@ -174,8 +190,9 @@ def extract(gds, cell=None):
     if circuit is None:
         raise ExtractionError(f"klayout found no circuit for {top.name}")
 
-    # shapes by net
-    layers = {"NWell": nwell, "PWell": isolated, "GatPoly": poly_wire, "Cont": cont, **metals, **vias}
+    # shapes by net, a gate with its poly
+    layers = {"NWell": nwell, "PWell": isolated, "GatPoly": poly_wire, "Cont": cont, MIM: mim, "Vmim": vmim,
+              **metals, **vias}
     shapes, labels, substrate = {}, {}, None
     for index, net in enumerate(circuit.each_net()):
         name = net.name or f"net{index}"
@@ -184,6 +201,8 @@ def extract(gds, cell=None):
         found = {}
         for layer, region in layers.items():
             part = l2n.shapes_of_net(net, region, True)
+            if layer == "GatPoly":
+                part += l2n.shapes_of_net(net, gate, True)
             if not part.is_empty():
                 found[layer] = part.merged()
         activ_part = db.Region()
@@ -226,12 +245,13 @@ def extract(gds, cell=None):
         buried=_flat(layout, top, "nBuLay.drawing").merged(),
         bodies=_bodies(layout, top),
         outlines=_outlines(layout, top),
+        thick=_flat(layout, top, "ThickGateOx.drawing").merged(),
         layout_regions=layer_regions,
     )
 
 
 def _outlines(layout, top):
-    """Device outlines: each esd PCell's Recog.esd box, each resistor's poly."""
+    """Device outlines: each esd PCell's Recog.esd box, each resistor's poly, MOS gate and MIM."""
     index = layout.layer(*kit.layer("Recog.esd"))
     esd = []
     iterator = top.begin_shapes_rec(index)
@@ -246,7 +266,9 @@ def _outlines(layout, top):
 
     bodies = flat("PolyRes.drawing")
     poly = (flat("GatPoly.drawing") + bodies).merged().interacting(bodies)
-    return {"esd": esd, "res": list(poly.each())}
+    gates = (flat("GatPoly.drawing") & flat("Activ.drawing")) - bodies
+    mim = flat("MIM.drawing").merged()
+    return {"esd": esd, "res": list(poly.each()), "mos": list(gates.merged().each()), "cmim": list(mim.each())}
 
 
 def _bodies(layout, top):

@@ -405,3 +405,49 @@ def two_point(layers, vias, terminals, a, b, grid=0.25):
     if not resistors:
         raise ExtractionError(f"terminals {a} and {b} have no conductance between them")
     return resistors[0][2]
+
+
+# -----------------------------------------------------------------------------
+# Equal finger currents
+# -----------------------------------------------------------------------------
+
+def equal_share(resistors, fingers, port):
+    """Power-equivalent resistance in ohms for equal current into every finger node, out of port.
+
+    fingers holds one node a finger, so a node shared by k fingers takes k
+    shares. With I/N into each finger, R = P / I^2 = J.V / I^2, V solved with
+    the port grounded.
+    """
+    if not fingers:
+        raise ExtractionError("equal sharing needs at least one finger node")
+    nodes = sorted({node for a, b, _ in resistors for node in (a, b)} | set(fingers) | {port})
+    index = {node: i for i, node in enumerate(nodes)}
+    size = len(nodes)
+    rows, columns, values = [], [], []
+    for a, b, ohms in resistors:
+        if not ohms > 0 or not np.isfinite(ohms):
+            raise ExtractionError(f"resistor {a} {b} of {ohms} ohm is not a finite positive value")
+        if a == b:
+            continue
+        i, j, g = index[a], index[b], 1.0 / ohms
+        rows += [i, j, i, j]
+        columns += [i, j, j, i]
+        values += [g, g, -g, -g]
+    laplacian = sparse.coo_matrix((values, (rows, columns)), shape=(size, size)).tocsr()
+
+    # finger nodes must reach the port
+    count, component = csgraph.connected_components(laplacian, directed=False)
+    cut = sorted({node for node in fingers if component[index[node]] != component[index[port]]})
+    if cut:
+        raise ExtractionError(f"finger nodes {cut[:3]} have no resistor path to {port}")
+
+    injected = np.zeros(size)
+    for node in fingers:
+        injected[index[node]] += 1.0 / len(fingers)
+    keep = np.array([i for i in range(size) if i != index[port] and component[i] == component[index[port]]],
+                    dtype=int)
+    if not len(keep):
+        return 0.0
+    reduced = laplacian[keep][:, keep].tocsc()
+    voltage = splu(reduced).solve(injected[keep])
+    return float(injected[keep] @ voltage)
