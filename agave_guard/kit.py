@@ -4,6 +4,7 @@
 
 import os
 import sys
+import tempfile
 import xml.etree.ElementTree as ElementTree
 from functools import lru_cache
 from pathlib import Path
@@ -89,7 +90,17 @@ def load_pcells(name=KIT_NAME):
         if str(folder) not in sys.path:
             sys.path.append(str(folder))
     import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # The kit writes each preprocessed PCell module to one fixed name in the
+    # temporary folder and deletes it after loading, so two processes loading
+    # at once read each other's half-written files. Each load gets its own.
+    previous = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="sg13_pycells_") as scratch:
+        tempfile.tempdir = scratch
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = previous
 
     library = db.Library.library_by_name("SG13_dev")
     if library is None:

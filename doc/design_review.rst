@@ -66,8 +66,10 @@ figure or a check would read wrong, and low where only the schedule is at risk.
        flips pad_peak_ps/schematic (row 25). The deleted-ring fault is a [[fault]] on pad_guard
        (tests/cases/faults/no_ring.patch deletes D_N1's substrate ring), caught by the ring check
        (`make rings`, agave_guard/checks/rings.py), which reports the five D_N1 diodes outside a closed
-       ring; tests/test_rings.py holds the check's own cases. The rail_clamp faults come with that part,
-       and their rows stand in signoff/pending.
+       ring; tests/test_rings.py holds the check's own cases. The rail_clamp faults are [[fault]]
+       entries of signoff/rail_clamp.toml on the extracted layout: trigger_cap_x10 flips
+       droop_fast_power_on (76.5 % at ff_hot), and mesd_half does not flip rail_peak_hbm (4.38 V at
+       ss_hot), so it stands in signoff/pending with that figure (doc/rail_clamp.md, section 7).
    * - 5
      - The half-width clamp fault fails the rail peak only while MESD stays under about 2.1 mm.
      - medium
@@ -76,7 +78,9 @@ figure or a check would read wrong, and low where only the schedule is at risk.
      - agave_guard/sizing/clamp.py, run by `make sizing` in CI. On commit 90a9831 the smallest width is
        1.1 mm (6.47 V at ss_hot), and the 2 mm gallery width reads 4.41 V with its half width at 6.80 V,
        so the fault is caught at 2 mm and not above about 2.2 mm (doc/clamp_sizing.md, section 2).
-       The fault entry itself is not built yet (part rail_clamp).
+       The chosen 4450 um is sized for the pad budget. Its half-width entry (mesd_half on rail_clamp)
+       reads 4.38 V at ss_hot on the extracted layout, is listed as rail_clamp:faults:mesd_half, and
+       the same patch is a second entry on io_guard that flips pad_peak_ps/schematic.
    * - 6
      - No diode string fits between the leakage at 125 C and the onset at -40 C at thesis sizes.
      - high
@@ -389,8 +393,10 @@ They were fixed in the plan before the pad_guard layout was drawn.
        its schematic: its patch (tests/cases/faults/pad_quarter_sizes.patch) changes the sizes in
        agave_guard/sizing/pad.py and its build is `make netlists`. signoff's faults check caught it in
        the CI run of commit 19ffa19 with PS 17.37 V at ss_hot, and tests/test_pad_fault.py holds
-       the patch. Once io_guard is laid out, the build must also remake the GDS and the own extraction
-       (part io_guard).
+       the patch. The rail_clamp faults' patches (tests/cases/faults/trigger_cap_x10_sizes.patch and
+       mesd_half_sizes.patch) change agave_guard/sizing/, and their build, `make clamp`, remakes the
+       clamp's GDS, its schematics and its own extraction, on which the rows run. Once io_guard is laid
+       out, its build must also remake the GDS and the own extraction (part io_guard).
    * - 26
      - A netlist that lost half its strap resistance reads PS about 2.6 % low, inside a 5 % bar.
      - high

@@ -2,9 +2,16 @@
 # test_kit.py : kit paths, layers and the PCell loader
 # =============================================================================
 
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from agave_guard import kit
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_layers_read_by_name():
@@ -41,3 +48,14 @@ def test_pcells_load():
     library = kit.load_pcells()
     assert library.name() == "SG13_dev"
     assert "dantenna" in library.layout().pcell_names()
+
+
+def test_pcells_load_in_parallel_processes():
+    # the kit preprocesses into fixed temporary names; eight loads at once must all succeed
+    script = "from agave_guard import kit; print(kit.load_pcells().name())"
+    env = {**os.environ, "PYTHONPATH": str(ROOT)}
+    runs = [subprocess.Popen([sys.executable, "-c", script], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                             text=True, env=env) for _ in range(8)]
+    outputs = [run.communicate(timeout=300)[0] for run in runs]
+    assert [run.returncode for run in runs] == [0] * 8, outputs
+    assert all(output.strip().endswith("SG13_dev") for output in outputs)

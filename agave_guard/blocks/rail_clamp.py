@@ -178,8 +178,8 @@ def _stubs(placed, top_edge):
     for item in placed:
         x1, y1, x2, y2 = item.outline
         for pin in item.part.pins:
-            found.append(channel.Stub(pin.net, round(pin.x1 + item.dx, 3), round(pin.x2 + item.dx, 3), pin.layer,
-                                      y2 if top_edge else y1))
+            px1, _, px2, _ = item.box((pin.x1, 0.0, pin.x2, 0.0))
+            found.append(channel.Stub(pin.net, px1, px2, pin.layer, y2 if top_edge else y1))
     return found
 
 
