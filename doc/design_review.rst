@@ -353,7 +353,7 @@ below give what it found, and doc/study_triggers.md, section 6, the figures afte
 6. Review of the layout plan
 ============================
 
-The plan's revision after the pad study was reviewed once, and its findings 23 to 26 are the rows below.
+The plan's revision after the pad study went to one reader, whose findings 22 to 26 are the rows below.
 They were fixed in the plan before the pad_guard layout was drawn.
 
 .. list-table::
@@ -365,6 +365,17 @@ They were fixed in the plan before the pad_guard layout was drawn.
      - Severity
      - Fix
      - Covered by
+   * - 22
+     - A trigger that turns MESD on only above an onset over 3.6 V cannot pass PS or ND under the 2.6 V
+       clamp bound: PS is then at least 10.51 V and ND 10.41 V at ss_cold, at any MESD width.
+     - high
+     - Only an RC-timed or latched trigger can pass. The diode trigger and the double detector are
+       benched for the comparison, and rc_hold, an RC detector with a hold, is a candidate.
+     - agave_guard/analysis/triggers.py (`make study` in CI) runs io_guard's PS and ND with each trigger
+       driving MESD at the five corners, ss_cold among them. In the CI run of commit 368d4b8 the level
+       triggers read PS 14.62 V and ND 14.54 V (diode_trigger) and 14.95 V and 14.86 V
+       (double_detector), both at ss_cold, and 13.27 V and 13.21 V (positive_feedback, ss_hot). rc_hold
+       reads at most 9.55 V and 9.48 V (ss_hot), and was chosen (doc/study_triggers.md, section 3).
    * - 23
      - The budget's pad route (10 x 60 um of TopMetal1, 8.6 fF) does not reach three front cells in a
        column, whose PAD pins span 95.7 um, and the 1 MHz row then reads 303.2 fF.

@@ -24,8 +24,8 @@ The cell has the two ports below, each labelled on TopMetal2 in the top cell.
 | VDD | 3.3 V rail | 36.1 x 4.0 um at the foot of the VDD bus, bottom right |
 | VSS | ground and substrate | 36.1 x 4.0 um at the foot of the VSS bus, bottom centre |
 
-Each pin is the foot of a bus that runs on TopMetal2 over its half of MESD and up to D_REV. The level
-above joins the two buses anywhere along them.
+Each pin is the foot of a bus that runs on TopMetal2 over its half of MESD and up to D_REV. The level above
+joins the two buses anywhere along them.
 
 ## 3. Devices
 
@@ -50,39 +50,41 @@ The values in brackets are the hand figures of `make sizing` at typ.
 
 ## 4. Layout
 
-The cell is 188.4 x 144.2 um (27173 um2, signoff's area figure). The picture below is `make figures`.
+The cell is 188.4 x 144.2 um (27173 um2, signoff's area figure in the CI log of commit 368d4b8). The picture
+below is `make figures`.
 
 ![rail_clamp](rail_clamp.png)
 
 ### 4.1 Floorplan
 
 A routing channel of nine Metal3 tracks, one for each net that joins two parts, runs across the cell 0.6 um
-above y = 0. The trigger's MOS devices and MESD stand in a row below it with their top edges level. Each
-MOS is a kit PCell with a Metal2 stub on every contact column and on its gate, inside a p+ substrate ring
-(nMOS) or an n+ well ring and a p+ substrate ring (pMOS), and each ring has a stub of its own. Each stub
-rises to its own net's track and drops its vias there only. The caps and D_REV stand in a line above the
-channel, and the bank of rppd strings above them. Their stubs come down on Metal4 and drop Via3 onto their
-tracks, so they cross the Metal2 stubs from below without touching them. The strings lie along x in rows
-inside one substrate ring (RS, RG, RD and RH from the bottom), and their terminals leave by via stacks at
-the left end, where the cap line leaves them room. `agave_guard/layout/channel.py` refuses stubs of two
-nets that meet, and `agave_guard/layout/clamp_parts.py` refuses terminal stacks of two nets in one column.
+above y = 0. The trigger's MOS devices and MESD stand in a row below it with their top edges level. Each MOS
+is a kit PCell with a Metal2 stub on every contact column and on its gate, inside a p+ substrate ring (nMOS)
+or an n+ well ring and a p+ substrate ring (pMOS), and each ring has a stub of its own. Each stub rises to
+its own net's track and drops its vias there only. The caps and D_REV stand in a line above the channel, and
+the bank of rppd strings above them. Their stubs come down on Metal4 and drop Via3 onto their tracks, so
+they cross the Metal2 stubs from below without touching them. The strings lie along x in rows inside one
+substrate ring (RS, RG, RD and RH from the bottom), and their terminals leave by via stacks at the left end,
+where the cap line leaves them room. `agave_guard/layout/channel.py` refuses stubs of two nets that meet,
+and `agave_guard/layout/clamp_parts.py` refuses terminal stacks of two nets in one column.
 
 MESD stands at the right end of the row in its own substrate ring. Its gate bar carries nine stubs to the
 gate track. Its drain and source stripes are joined by Metal3 bands into two Metal4 halves, source on the
 left and drain on the right, as in the gallery's hv MOS. Each half is 36.7 um wide, over the 30 um that the
 kit allows without a slot, so it is cut into two pieces 2 um apart, and a tower of vias climbs from each
 piece to TopMetal2. The VSS and VDD buses run up from the towers over the channel to D_REV, which is
-mirrored so that its anode lies over the source half and its cathode over the drain half. A Metal3
-jumper joins D_REV's n-well ring to its cathode sheet. The VSS and VDD tracks of the channel reach their
-buses through towers from Metal3 to TopMetal2.
+mirrored so that its anode lies over the source half and its cathode over the drain half. A Metal3 jumper
+joins D_REV's n-well ring to its cathode sheet. The VSS and VDD tracks of the channel reach their buses
+through towers from Metal3 to TopMetal2.
 
 ### 4.2 MESD straps
 
-`make sizing` prints the resistance of MESD's straps from its own extracted netlist
-(`python -m agave_guard.analysis.clamp_layout`). It injects an equal current into every finger's drain
-(or source) node and takes the power-equivalent resistance to the port, so it holds the Metal1 and
-Metal2 stripes, the bands, the halves, the towers and the bus feet. The hand figure
-(`hand.strap_resistance`) stops at the Metal4 halves.
+`make sizing` prints the resistance of MESD's straps from the cell's own extracted netlist
+(`python -m agave_guard.analysis.clamp_layout`), and the table is its output in the CI log of commit
+368d4b8. It injects an equal current into every finger's drain (or source) node and takes the
+power-equivalent resistance to the port, so it holds the Metal1 and Metal2 stripes, the bands, the
+halves, the towers and the bus feet. The hand figure (`hand.strap_resistance`) stops at the Metal4
+halves.
 
 | figure | value |
 |--------|-------|
@@ -93,20 +95,22 @@ Metal2 stripes, the bands, the halves, the towers and the bus feet. The hand fig
 | difference | +7.5 %, held within 20 % |
 | drop at 1.333 A | 94 mV |
 
-The check fails on a copy of the netlist with every wiring resistor halved (tests/test_rail_clamp_extract.py).
+The check fails on a copy of the netlist with every wiring resistor halved
+(tests/test_rail_clamp_extract.py).
 
 ### 4.3 Rings
 
-Every MOS gate and D_REV sit inside a closed, contacted tap ring. `make rings` runs the project's ring
-check on this cell. It finds 113 devices (112 MOS gates, 89 of them MESD's, and one diodevss), each inside
-a ring. tests/test_rail_clamp_layout.py holds a copy with MNF's ring cleared, which the check refuses.
+Every MOS gate and D_REV sit inside a closed, contacted tap ring. `make rings` runs the project's ring check
+on this cell. It finds 113 devices (112 MOS gates, 89 of them MESD's, and one diodevss), each inside a ring.
+tests/test_rail_clamp_layout.py holds a copy with MNF's ring cleared, which the check refuses.
 
 ## 5. Rows
 
 `signoff run signoff/rail_clamp.toml` ends in SIGNOFF OPEN, with the half-width fault as its one open item
 (section 7). DRC is clean in the kit's deck (density rules aside, since the cell is no finished tile), LVS
 matches with the kit's KLayout deck, pex takes the own extracted netlist, and every row holds on it at the
-five locked corners and the 20 mismatch samples. The table gives each row's worst figure.
+five locked corners and the 20 mismatch samples. The table gives each row's worst figure from the CI run
+on a clean clone of commit 368d4b8, which took 1874 s on two cores.
 
 | row | limit | worst | corner |
 |-----|-------|-------|--------|
@@ -125,20 +129,20 @@ five locked corners and the 20 mismatch samples. The table gives each row's wors
 The schematic read a rail peak of 3.32 V and a droop of 0.89 % at the same corners (doc/study_triggers.md).
 The extracted rail peaks 0.32 V higher, near 0.6 ns, while MESD's gate is still rising. At that peak the
 extracted gate stands at 1.50 V where the schematic's stood at 1.59 V (`python -m
-agave_guard.analysis.rail_waves hbm_rail` on both netlists). The gate net carries 354 fF of extracted
-capacitance to the substrate, which divides the coupling through CC. The leakage and the currents after
-the power-on and the zap are mostly MESD's own subthreshold current at 125 C and 3.6 V.
+agave_guard.analysis.rail_waves hbm_rail` on both netlists, during the same change). The gate net carries
+354 fF of extracted capacitance to the substrate, which divides the coupling through CC. The leakage and the
+currents after the power-on and the zap are mostly MESD's own subthreshold current at 125 C and 3.6 V.
 
 ## 6. Extraction
 
 ### 6.1 Capacitance against Magic
 
-Magic extracts no kit ESD diode, so the cell signs off on the project's own extraction
-(`make extract`, `python -m agave_guard.extract rail_clamp --grid 0.5`). The inner nets carry the
-schematic's names, matched by the devices on each net, a pass at a time from the labelled ports inwards,
-so the inner nodes of RH are named from its ends. The table gives the main rows of the comparison with
-Magic (`--compare`). Every judged row agrees within 4.5 %, and tests/test_rail_clamp_extract.py holds them
-within 10 %.
+Magic extracts no kit ESD diode, so the cell signs off on the project's own extraction (`make extract`,
+`python -m agave_guard.extract rail_clamp --grid 0.5`). The inner nets carry the schematic's names, matched
+by the devices on each net, a pass at a time from the labelled ports inwards, so the inner nodes of RH are
+named from its ends. The table gives the main rows of the comparison with Magic (`--compare`, run on the
+tree committed as 4a5b8fd). Every judged row agrees within 4.5 %, and tests/test_rail_clamp_extract.py holds
+them within 10 %.
 
 | net | part | own | Magic | difference |
 |-----|------|-----|-------|------------|
@@ -151,25 +155,27 @@ within 10 %.
 | fire | total | 35.6 fF | 35.5 fF | +0.3 % |
 | detect | total | 31.5 fF | 31.4 fF | +0.1 % |
 
-Like Magic, the extraction counts a gate's area over its channel as capacitance of the gate net, which
-the transistor model holds too. On the gate net that is about 175 fF of MESD's, about 4 % of its gate
+Like Magic, the extraction counts a gate's area over its channel as capacitance of the gate net, which the
+transistor model holds too. On the gate net that is about 175 fF of MESD's, about 4 % of its gate
 capacitance, and it slows the trigger slightly.
 
 ### 6.2 Resistance
 
-The extraction writes the resistance of every net that joins two devices, from each device's contacts to
-the port, as a reduced mesh of the layout at the ITF's typical values. MESD's fingers are written one by
-one, so that each finger sees its own path. An inner net keeps a node of its own name at its most central
-device node, which holds its capacitance, so that a deck reaches it by name (leak_clamp.sp sets
-v(xlow.gate)). The mesh pitch is 0.5 um here, where the other cells use 0.25 um. At 0.25 um the drain and
-source straps read 35.52 and 35.28 mOhm against 35.49 and 35.16 mOhm, and the extraction takes 147 s
-against 55 s on one core.
+The extraction writes the resistance of every net that joins two devices, from each device's contacts to the
+port, as a reduced mesh of the layout at the ITF's typical values. MESD's fingers are written one by one, so
+that each finger sees its own path. An inner net keeps a node of its own name at its most central device
+node, which holds its capacitance, so that a deck reaches it by name (leak_clamp.sp sets v(xlow.gate)). The
+mesh pitch is 0.5 um here, where the other cells use 0.25 um. In a run of the extraction at both pitches
+during the change that became commit 4a5b8fd, the drain and source straps read 35.52 and 35.28 mOhm at 0.25
+um against 35.49 and 35.16 mOhm at 0.5 um, and the extraction took 147 s against 55 s on one core.
 
 ## 7. Planted faults
 
 The two faults of the specification are [[fault]] entries of `signoff/rail_clamp.toml`. Each patch changes
-the sizes that the schematic, the layout and the extraction all read, and its build (`make clamp`)
-remakes the three.
+the sizes that the schematic, the layout and the extraction all read, and its build (`make clamp`) remakes
+the three.
+
+The figures are from the CI run of commit 368d4b8.
 
 | fault | patch | row | figure on the patched copy | result |
 |-------|-------|-----|----------------------------|--------|
@@ -177,20 +183,21 @@ remakes the three.
 | clamp nMOS at half width | mesd_half_sizes (44 of 89 fingers) | rail_peak_hbm | 4.38 V at ss_hot | not caught, listed |
 
 MESD is sized for the pad budget, about twice the width the rail row needs, so its half width still holds
-the rail under 6.5 V. The entry stays in and is listed in signoff/pending (rail_clamp:faults:mesd_half).
-The clamp is never narrowed for the fault. The same patch is a second [[fault]] on io_guard, whose PS row
-it flips.
+the rail under 6.5 V. The entry stays in and is listed in signoff/pending (rail_clamp:faults:mesd_half). The
+clamp is never narrowed for the fault. The same patch is a second [[fault]] on io_guard, whose PS row it
+flips at schematic level (10.74 V at ss_hot in the same run).
 
 ## 8. Waveforms
 
 The pictures below are `make figures` (`python -m agave_guard.analysis.rail_waves`), on the extracted
-netlist. The fast power-on at tt reads a droop of 1.39 % both from the bench and from the waveform read in
-Python. The gate couples up to about 0.6 V during the 25 ns ramp and falls back as the driver settles.
+netlist written during the change that became commit 4a5b8fd. The fast power-on at tt reads a droop of 1.39
+% both from the bench and from the waveform read in Python. The gate couples up to about 0.6 V during the 25
+ns ramp and falls back as the driver settles.
 
 ![fast power-on at tt](rail_clamp_power_on.png)
 
-On the 2 kV zap at ss_hot the rail peaks at 3.64 V near 0.6 ns, while the gate is still rising. From
-about 3 ns the gate follows the rail, and both decay with the source's charge.
+On the 2 kV zap at ss_hot the rail peaks at 3.64 V near 0.6 ns, while the gate is still rising. From about 3
+ns the gate follows the rail, and both decay with the source's charge.
 
 ![2 kV HBM at ss_hot](rail_clamp_hbm.png)
 
