@@ -21,7 +21,7 @@ TRIGGERS_STUDY := diode_trigger positive_feedback double_detector
 STUDY_PAD    := probe strips_thesis strips_300f
 STUDY_IO     := probe strips_thesis strips_300f
 
-.PHONY: setup netlists gds extract clamp rings figures sizing signoff study skewed dn2 test clean
+.PHONY: setup netlists gds extract clamp io rings figures sizing signoff study skewed dn2 test clean
 
 # ---- environments -----------------------------------------------------------
 
@@ -39,24 +39,36 @@ setup: $(VENV)/.done $(VENV_HDL21)/.done
 
 # ---- views ------------------------------------------------------------------
 
-netlists: $(VENV_HDL21)/.done
+# The views are remade only when a source changed: test, sizing and study each
+# ask for them, and the extraction of the three blocks takes about six minutes.
+SOURCES := $(shell find agave_guard -name '*.py') $(wildcard benches/lib/*.lib)
+
+netlists: build/.netlists.done
+build/.netlists.done: $(VENV_HDL21)/.done $(SOURCES)
 	$(PY_HDL21) -m agave_guard.circuits.gallery --out cells
 	$(PY_HDL21) -m agave_guard.circuits.pad_guard --out cells
 	$(PY_HDL21) -m agave_guard.circuits.dn2_probe --out cells
 	$(PY_HDL21) -m agave_guard.circuits.rail_clamp --out cells
+	@mkdir -p build && touch $@
 
-gds: $(VENV)/.done
+gds: build/.gds.done
+build/.gds.done: $(VENV)/.done $(SOURCES)
 	$(PY) -m agave_guard.layout.gallery --out build/gds
 	$(PY) -m agave_guard.blocks.pad_guard --out build/gds
 	$(PY) -m agave_guard.blocks.rail_clamp --out build/gds
+	$(PY) -m agave_guard.blocks.io_guard --out build/gds
+	@touch $@
 
 # own extraction of the cells Magic cannot extract (kit ESD diodes)
 ESD_CELLS = $(shell $(PY) -c 'from agave_guard.sizing import primitives; print(*primitives.ESD_ARRAYS)')
 
-extract: gds netlists
+extract: build/.extract.done
+build/.extract.done: build/.gds.done build/.netlists.done
 	@set -e; for cell in $(ESD_CELLS); do $(PY) -m agave_guard.extract $$cell; done
 	$(PY) -m agave_guard.extract pad_guard --schematic cells/pad_guard_esd.spice
 	$(PY) -m agave_guard.extract rail_clamp --schematic cells/rail_clamp_rc_hold.spice --grid 0.5
+	$(PY) -m agave_guard.extract io_guard --schematic cells/io_guard_esd_rc_hold.spice --grid 0.5
+	@touch $@
 
 # the rail clamp's views alone, which its planted faults rebuild
 clamp: $(VENV)/.done $(VENV_HDL21)/.done
@@ -64,9 +76,16 @@ clamp: $(VENV)/.done $(VENV_HDL21)/.done
 	$(PY_HDL21) -m agave_guard.circuits.rail_clamp --out cells
 	$(PY) -m agave_guard.extract rail_clamp --schematic cells/rail_clamp_rc_hold.spice --grid 0.5
 
+# io_guard's views alone, which its planted faults rebuild
+io: $(VENV)/.done $(VENV_HDL21)/.done
+	$(PY) -m agave_guard.blocks.io_guard --out build/gds
+	$(PY_HDL21) -m agave_guard.circuits.pad_guard --out cells
+	$(PY_HDL21) -m agave_guard.circuits.rail_clamp --out cells
+	$(PY) -m agave_guard.extract io_guard --schematic cells/io_guard_esd_rc_hold.spice --grid 0.5
+
 # the ring check on every built layout that holds a diode or a MOS gate
 RING_CELLS = $(shell $(PY) -c 'from agave_guard.sizing import primitives as p; \
-    print(*[c for c in p.gallery_cells() if c not in p.RPPD_STRINGS and c not in p.CMIM_ARRAYS])') pad_guard rail_clamp
+    print(*[c for c in p.gallery_cells() if c not in p.RPPD_STRINGS and c not in p.CMIM_ARRAYS])') pad_guard rail_clamp io_guard
 
 rings: gds
 	$(PY) -m agave_guard.checks.rings $(foreach cell,$(RING_CELLS),build/gds/$(cell).gds)
@@ -83,6 +102,9 @@ figures: gds extract
 	    --plot doc/rail_clamp_power_on.png > /dev/null
 	$(PY) -m agave_guard.analysis.rail_waves hbm_rail build/extract/rail_clamp.spice \
 	    --plot doc/rail_clamp_hbm.png > /dev/null
+	$(PY) -m agave_guard.layout.render build/gds/io_guard.gds doc/io_guard.png
+	$(PY) -m agave_guard.analysis.rail_waves hbm_ps build/extract/io_guard.spice \
+	    --plot doc/io_guard_ps.png > /dev/null
 	$(PY) -m agave_guard.analysis.admittance --plot doc/admittance_r.png > /dev/null
 
 # ---- sizing -----------------------------------------------------------------
@@ -122,6 +144,7 @@ study: gds netlists extract
 	$(PY) -m agave_guard.analysis.pad_planted > build/study/planted.txt && cat build/study/planted.txt
 	$(PY) -m agave_guard.analysis.pad_wiring --folder build/study/wiring > build/study/wiring.txt \
 	    && cat build/study/wiring.txt
+	$(PY) -m agave_guard.analysis.io_wiring > build/study/io_wiring.txt && cat build/study/io_wiring.txt
 	$(PY) -m agave_guard.analysis.clamp_bound > build/study/clamp_bound.txt && cat build/study/clamp_bound.txt
 	$(PY) -m agave_guard.analysis.admittance --folder build/study/admittance --plot build/study/admittance_r.png \
 	    > build/study/admittance.txt && cat build/study/admittance.txt

@@ -1,15 +1,21 @@
 # =============================================================================
-# kit.py : SG13G2 paths, layer numbers and the SG13_dev loader
+# kit.py : SG13G2 paths, layers, wiring coefficients and PCell loader
 # =============================================================================
 
+import math
 import os
+import re
 import sys
 import tempfile
 import xml.etree.ElementTree as ElementTree
+from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-KIT_NAME = "ihp-sg13g2"
+KIT_NAME       = "ihp-sg13g2"
+WIRING_MODEL   = "Rparasitic"
+WIRING_LIBRARY = "resistors_mod.lib"
+TNOM           = 27.0       # ngspice's default, which the kit's .spiceinit leaves alone
 
 
 class KitError(RuntimeError):
@@ -42,6 +48,70 @@ def klayout_tech(name=KIT_NAME):
 
 def ngspice_models(name=KIT_NAME):
     return kit_root(name) / "libs.tech" / "ngspice" / "models"
+
+
+# -----------------------------------------------------------------------------
+# Wiring resistor
+# -----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Coefficients:
+    """Temperature coefficients of a resistor about TNOM."""
+
+    tc1:    float     # 1/K
+    tc2:    float     # 1/K^2
+    source: str
+
+    def factor(self, temp):
+        rise = temp - TNOM
+        return 1.0 + self.tc1 * rise + self.tc2 * rise * rise
+
+
+def read_coefficients(path, model=WIRING_MODEL):
+    """TC1 and TC2 from the .param lines of one subcircuit in a kit model file."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"kit model file missing: {path}")
+    statements, inside, found = [], False, False
+    for raw in path.read_text(errors="replace").splitlines():
+        text = raw.strip()
+        words = text.split()
+        if not words or text.startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == model.lower()
+            found |= inside
+        elif keyword == ".ends":
+            inside = False
+        elif inside and text.startswith("+") and statements:
+            statements[-1] += " " + text[1:]
+        elif inside:
+            statements.append(text)
+    if not found:
+        raise KitError(f"{path} holds no subcircuit {model}")
+
+    params = {}
+    for statement in statements:
+        if statement.split()[0].lower() == ".param":
+            for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", statement):
+                params[key.lower()] = value
+    values = {}
+    for key in ("tc1", "tc2"):
+        if key not in params:
+            raise KitError(f"{model} in {path} sets no {key.upper()}")
+        try:
+            values[key] = float(params[key])
+        except ValueError:
+            raise KitError(f"{model} in {path}: {key.upper()}={params[key]} is not a number") from None
+        if not math.isfinite(values[key]):
+            raise KitError(f"{model} in {path}: {key.upper()}={params[key]} is not finite")
+    return Coefficients(values["tc1"], values["tc2"], f"{model} in {path.name}")
+
+
+def wiring_coefficients(name=KIT_NAME):
+    """TC1 and TC2 of the kit's parasitic aluminium resistor."""
+    return read_coefficients(ngspice_models(name) / WIRING_LIBRARY)
 
 
 # -----------------------------------------------------------------------------

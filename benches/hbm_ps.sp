@@ -17,19 +17,28 @@ Rvdd        vdd      0      1T
 Xdut        pad vdd vss     io_guard
 Xhbm_short  hbm_isc         hbm_short vzap={vzap} trise={trise}
 
-* The pad peaks 2.5 to 2.7 ns into the zap, and the window ends at 50 ns. That
-* holds for a clamp whose gate stays at the rail through the zap: the gate at
-* the drain, and rc_hold, which held at every corner in 3 us runs. A trigger
-* that lets go sooner needs the 3 us window (rc_inverter reads 10.8 to 11.5 V
-* there). Past about 60 ns the quarter-width planted copy stalls in the kit's
-* breakdown cards at three corners for over 30 minutes.
+* The pad peaks 2.5 to 2.7 ns into the zap. A trigger that lets go while the
+* source's 100 pF still holds charge leaves the pad to climb again, so the
+* window runs past the RC-timed triggers' hold of about 2 us (rc_inverter reads
+* 10.8 to 11.5 V over 3 us).
 * An unpowered part sits at 0 V before the zap, so the run starts there (uic)
 * with only the source's plate charged. An operating point can settle the
 * floating pad and rail near the kit's 10 V substrate breakdown instead, and
 * the clamp's detector then sees no edge.
+
+* The step is limited to 2 ns. Under the default limit, the 20 ps print step,
+* the quarter-width planted copy stalls in PS mode 69 to 77 ns into the zap (at
+* ff_hot with rc_hold, and at ss_hot, ss_cold and ff_hot with the gate at the
+* drain), with gear too. Its isolbox junction from the p-well to VDD then sits
+* at fc times php, where ngspice 45's diode charge jumps by about 1 fC.
+* The pad peaks at the source's breakpoint and reads within 3 mV of a 0.5 ns
+* limit with reltol 1e-4, in a third of the time. The rail's peak near 0.5 ns,
+* printed for the record, reads up to about 40 mV low; the rail row is held by
+* rail_clamp's own bench.
+
 .control
 set num_threads=1
-tran 20p 50n uic
+tran 20p 3u 0 2n uic
 
 * peaks against the grounded rail
 let v_pad_peak_v  = vecmax(abs(v(pad) - v(vss)))

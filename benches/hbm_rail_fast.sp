@@ -25,7 +25,9 @@ set num_threads=1
 * A trigger that lets go while the source's 100 pF still holds charge leaves the
 * rail to climb toward it. The window runs past the RC-timed triggers' hold of
 * about 2 us, so such a late peak is seen.
-tran 1p 3u 0 0.5n
+* The step is limited to 2 ns. The peaks fall on the source's fast edge, where
+* the step is short anyway, and read as with a 0.5 ns limit in a third of the time.
+tran 1p 3u 0 2n
 
 * peak of VDD-VSS
 let v_peak_v    = vecmax(v(vdd))

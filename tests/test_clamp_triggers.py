@@ -9,9 +9,9 @@ from pathlib import Path
 import pytest
 
 from agave_guard import spice
-from agave_guard.analysis import clamp_bound, pad_benches, triggers
+from agave_guard.analysis import clamp_bound, pad_benches, pad_wiring, triggers
 from agave_guard.circuits import netlist
-from agave_guard.sizing import rc_triggers
+from agave_guard.sizing import clamp, pad, rc_triggers
 from agave_guard.spice import read_figures
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -318,14 +318,16 @@ def test_a_10_ns_power_on_keeps_the_droop_row(tmp_path):
 def _nd_with_straps(drain, source, tmp_path):
     """ND at tt with series resistors in MESD's drain and source, the io_guard deck cut at 20 ns."""
     text = (ROOT / "cells" / "io_guard_esd_rc_hold.spice").read_text()
-    block = "xMESD\n+ VDD gate VSS VSS \n+ sg13_hv_nmos\n+ w='4450u' l='0.45u' ng='89' "
+    fingers = pad.MESD_FINGERS
+    size = f"w='{fingers * clamp.FINGER_W:g}u' l='0.45u' ng='{fingers}'"
+    block = f"xMESD\n+ VDD gate VSS VSS \n+ sg13_hv_nmos\n+ {size} "
     assert block in text
-    text = text.replace(block, f"xMESD md gate ms VSS sg13_hv_nmos w='4450u' l='0.45u' ng='89'\n"
+    text = text.replace(block, f"xMESD md gate ms VSS sg13_hv_nmos {size}\n"
                                f"Rmd VDD md {drain}\nRms ms VSS {source}")
     cell = tmp_path / "io_guard_straps.spice"
     cell.write_text(text)
     corner = pad_benches.corners(clamp_bound.LIMITS)["tt"]
-    deck = clamp_bound.deck("hbm_nd", corner, cell, False).replace("tran 20p 50n", "tran 20p 20n")
+    deck = pad_wiring.cut_window(clamp_bound.deck("hbm_nd", corner, cell, False), "hbm_nd")
     return read_figures(spice.run(deck, tmp_path / "nd", "hbm_nd.sp"), ["v_pad_peak_v", "v_rail_peak_v"])
 
 

@@ -76,7 +76,7 @@ def test_x_and_y_carry_resistor_networks(extraction, folder):
     text = path.read_text().splitlines()
     rows = [line.split() for line in text if line.startswith("R")]
     for net in ("X", "Y"):
-        nodes = {node for _, a, b, _ in rows for node in (a, b) if node == net or node.startswith(f"{net}_")}
+        nodes = {node for _, a, b, *_ in rows for node in (a, b) if node == net or node.startswith(f"{net}_")}
         devices_on_net = [device for device in extraction.devices if net in device.own.values()]
         assert len(nodes) == len(devices_on_net) >= 2
         assert all(ohms > 0 for _, _, ohms in extraction.resistors[net])

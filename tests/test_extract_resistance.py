@@ -6,6 +6,7 @@ import re
 import time
 
 import klayout.db as db
+import numpy as np
 import pytest
 
 from agave_guard import kit, tech
@@ -376,3 +377,30 @@ def test_net_of_160_by_50_um_on_five_layers_in_a_minute():
     print(f"160 x 50 um, five layers: {seconds:.1f} s CPU, {len(resistors)} resistors")
     assert seconds < PERFORMANCE_S
     assert len(resistors) == 36
+
+
+# -----------------------------------------------------------------------------
+# Weak links
+# -----------------------------------------------------------------------------
+
+def _laplacian(links, size):
+    matrix = np.zeros((size, size))
+    for i, j, conductance in links:
+        matrix[i, i] += conductance
+        matrix[j, j] += conductance
+        matrix[i, j] -= conductance
+        matrix[j, i] -= conductance
+    return matrix
+
+
+@pytest.mark.parametrize("share, kept", [(0.99e-4, False), (1.01e-4, True)])
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_a_link_just_under_the_weak_share_is_left_out(share, kept, order):
+    # node 1 holds 1 S to node 0; the link to node 2 is share of node 1's total
+    weak = share / (1 - share)
+    links = [(order[0], order[1], 1.0), (order[1], order[2], weak), (order[0], order[2], 1.0)]
+    names = ["a", "b", "c"]
+    found = resistance._resistors(names, _laplacian(links, 3))
+    pair = {names[order[1]], names[order[2]]}
+    assert any({a, b} == pair for a, b, _ in found) == kept
+    assert len(found) == (3 if kept else 2)

@@ -95,7 +95,7 @@ def test_strap_resistance_halves_with_twice_the_fingers():
     assert stripes(wide) == pytest.approx(stripes(narrow) * (4 * 39 + 2) / (4 * 19 + 2) / 4, rel=1e-9)
 
 
-@pytest.mark.parametrize("field, value", [("w", 0.29), ("l", 0.44), ("fingers", 0), ("fingers", 101)])
+@pytest.mark.parametrize("field, value", [("w", 0.29), ("l", 0.44), ("fingers", 0), ("fingers", 201)])
 def test_size_outside_the_pcell_is_refused(field, value):
     array = dataclasses.replace(primitives.MOS_ARRAYS["hvn_f4w5"], **{field: value})
     with pytest.raises(ValueError, match="lies outside"):

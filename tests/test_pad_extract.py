@@ -9,6 +9,7 @@ import pytest
 
 from agave_guard.blocks import pad_guard
 from agave_guard.extract import ExtractionError, capacitance, compare, magic, netlist
+from agave_guard.sizing import pad
 
 ROOT      = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "cells" / "pad_guard_esd.spice"
@@ -44,7 +45,9 @@ def test_devices_match_the_schematic(extracted):
     found = Counter(device.model for device in extraction.devices)
     schematic = Counter(device.model for device in netlist.schematic_devices(SCHEMATIC, CELL))
     assert found == schematic
-    assert sum(count for model, count in found.items() if model != "rppd") == 13
+    cell = pad.VERSIONS[pad.CHOSEN]
+    assert sum(count for model, count in found.items() if model != "rppd") == \
+        sum(group.count for _, _, _, group in cell.groups())
 
 
 def test_inner_nets_take_the_schematic_names(extracted):

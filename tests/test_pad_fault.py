@@ -69,8 +69,8 @@ def test_patched_esd_keeps_a_quarter(tmp_path):
     assert [group.device for group in quarter.d_p1] == ["diodevdd_2kv"]
     assert [group.count for group in quarter.d_p1] == [1]
     assert [(group.device, group.count) for group in quarter.d_n2] == [("idiodevss_4kv", 1)]
-    assert (quarter.d_n1.device, quarter.d_n1.count) == ("diodevdd_4kv", 1)
-    assert (quarter.d_p2.device, quarter.d_p2.count) == ("diodevss_4kv", 1)
+    assert (quarter.d_n1.device, quarter.d_n1.count) == ("diodevdd_4kv", round(pad.CHOSEN_BACK / 4))
+    assert (quarter.d_p2.device, quarter.d_p2.count) == ("diodevss_4kv", round(pad.CHOSEN_BACK / 4))
 
 
 def test_patch_leaves_other_versions_and_the_choice(tmp_path):

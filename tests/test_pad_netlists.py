@@ -130,7 +130,8 @@ def test_a_turned_pad_diode_fails():
 
 
 def test_a_half_mesd_fails():
-    text = (CELLS / "io_guard_esd.spice").read_text().replace("ng='89'", "ng='44'")
+    text = (CELLS / "io_guard_esd.spice").read_text().replace(f"ng='{pad.MESD_FINGERS}'",
+                                                              f"ng='{pad.MESD_FINGERS // 2}'")
     with pytest.raises(NetlistError, match="fingers"):
         check_mesd(netlist.parse_all(text)["io_guard"], pad.MESD_FINGERS)
 

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from agave_guard.analysis import pad_benches, pad_wiring
+from agave_guard.sizing import pad
 
 ROOT     = Path(__file__).resolve().parents[1]
 CASES    = ROOT / "tests" / "cases"
@@ -41,8 +42,9 @@ def test_path_resistance_of_the_small_netlist_is_the_hand_value():
 
 def test_path_resistance_of_the_standin_is_the_hand_value():
     legs = pad_wiring.path_resistance(pad_wiring.read_extracted(STANDIN))
-    assert sum(legs["ps"].values()) == pytest.approx(0.05 + 0.035 + 0.01)
-    assert sum(legs["nd"].values()) == pytest.approx(0.01 + 0.06 + 0.1)
+    back = 0.05 / pad.CHOSEN_BACK
+    assert sum(legs["ps"].values()) == pytest.approx(0.05 + (0.025 + back) + back)
+    assert sum(legs["nd"].values()) == pytest.approx(back + (back + 0.05) + 0.1)
 
 
 @pytest.mark.parametrize("case", ["pad_wiring_garbled.spice", "pad_wiring_missing.spice"])

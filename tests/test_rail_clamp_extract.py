@@ -9,6 +9,7 @@ import pytest
 
 from agave_guard.analysis import clamp_layout
 from agave_guard.extract import ExtractionError, capacitance, compare, magic, netlist
+from agave_guard.sizing import pad
 
 ROOT      = Path(__file__).resolve().parents[1]
 GDS       = ROOT / "build" / "gds" / "rail_clamp.gds"
@@ -59,7 +60,7 @@ def test_devices_match_the_schematic(built):
     for instance in netlist.schematic_devices(SCHEMATIC, CELL):
         wanted[instance.model] += instance.count
     assert found == wanted
-    assert found["sg13_hv_nmos"] >= 89
+    assert found["sg13_hv_nmos"] >= pad.MESD_FINGERS
 
 
 def test_trigger_gate_is_reachable_by_name(built):
@@ -116,8 +117,8 @@ def test_halved_wiring_fails_the_strap_check(built, tmp_path):
 
     def halve(line):
         words = line.split()
-        if words and words[0].startswith("R") and len(words) == 4:
-            return " ".join(words[:3] + [f"{float(words[3]) / 2:.6g}"])
+        if words and words[0].startswith("R") and len(words) >= 4:
+            return " ".join(words[:3] + [f"{float(words[3]) / 2:.6g}"] + words[4:])
         return line
 
     figures, _ = clamp_layout.strap_figures(_copy(extracted, tmp_path, halve))

@@ -4,6 +4,7 @@
 
 import argparse
 import sys
+from collections import Counter
 from pathlib import Path
 
 from agave_guard import kit, spice
@@ -33,19 +34,26 @@ RAILS = {"hbm_ps": "vss", "hbm_nd": "vdd"}
 # -----------------------------------------------------------------------------
 
 def group_voltage(devices, current, tolerance=1e-9):
-    """Forward voltage of parallel ESD devices sharing a current, by the card of each."""
+    """Forward voltage of parallel ESD devices sharing a current, by the card of each.
+
+    Devices of one model share their part equally, so the search runs over
+    the models, not over the devices, and seven backing diodes cost one.
+    """
     if not devices or current <= 0:
         raise ValueError("a group needs devices and a positive current")
-    if len(devices) == 1:
-        return esd_cards.forward_voltage(devices[0], current)
+    counts = Counter(devices)
+    models = sorted(counts)
+    first = models[0]
+    if len(models) == 1:
+        return esd_cards.forward_voltage(first, current / counts[first])
+    rest = [model for model in devices if model != first]
     low, high = 0.0, 1.0
-    first, rest = devices[0], devices[1:]
     while high - low > tolerance:
         share = (low + high) / 2
-        left = esd_cards.forward_voltage(first, share * current)
+        left = esd_cards.forward_voltage(first, share * current / counts[first])
         right = group_voltage(rest, (1 - share) * current, tolerance)
         low, high = (share, high) if left < right else (low, share)
-    return esd_cards.forward_voltage(first, low * current)
+    return esd_cards.forward_voltage(first, low * current / counts[first])
 
 
 def pd_hand(cell, current):

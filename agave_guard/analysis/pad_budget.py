@@ -12,7 +12,7 @@ import klayout.db as db
 
 from agave_guard import kit, spice
 from agave_guard.analysis import esd_figures
-from agave_guard.sizing import clamp, hand, primitives
+from agave_guard.sizing import clamp, hand, io_levers, primitives
 from agave_guard.sizing.pad import (
     BACK_COUNTS, CHOSEN, CHOSEN_BACK, FRONTS, LEAK_SHARE, MESD_FINGERS, METAL_CELL, R_TARGET, STRIP_L, STRIP_W,
     VERSIONS, WIRING_V, Choice, choose, clamp_bound, esd_version, limits, mesd_fingers, route_ff, strip_version,
@@ -231,9 +231,15 @@ def _run(args, folder):
     if any(group.strip for group in cell.front()):
         raise ValueError(f"{args.version} has no clamp bound: its strips take the pad peak alone")
     rows, words, chosen = report(cell, lim, folder)
-    if args.version == CHOSEN and (chosen.back, chosen.fingers) != (cell.d_n1.count, MESD_FINGERS):
-        raise ValueError(f"the trade chooses {chosen.back} backing diodes and {chosen.fingers} MESD fingers, "
-                         f"the version holds {cell.d_n1.count} and {MESD_FINGERS}")
+    if args.version == CHOSEN:
+        # the schematic trade started the design; the laid-out attempts set the sizes
+        laid = io_levers.choose(io_levers.read_table(), lim)
+        if (laid.back, laid.fingers) != (cell.d_n1.count, MESD_FINGERS):
+            raise ValueError(f"the laid-out attempts choose {laid.back} backing diodes and {laid.fingers} MESD "
+                             f"fingers, the version holds {cell.d_n1.count} and {MESD_FINGERS}")
+        rows += [("schematic_trade_back", chosen.back), ("schematic_trade_fingers", chosen.fingers)]
+        words.append(f"the schematic trade chose {chosen.back} backing diodes and {chosen.fingers} fingers; "
+                     f"the extracted attempts chose {laid.name} (agave_guard/sizing/io_levers.py)")
     return rows, words
 
 

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from agave_guard import kit, spice
-from agave_guard.analysis import clamp_bound, pad_benches
+from agave_guard.analysis import clamp_bound, pad_benches, pad_wiring
 from agave_guard.sizing import clamp, pad
 from agave_guard.spice import FigureError, read_figures
 
@@ -47,10 +47,7 @@ def patched(case, folder):
 
 
 def peak(netlist, bench, corner, folder):
-    text = clamp_bound.deck(bench, corner, netlist, False)
-    if "tran 20p 50n" not in text:
-        raise ValueError(f"{bench}: the transient line has changed; the planted runs cut it at {STOP}")
-    text = text.replace("tran 20p 50n", f"tran 20p {STOP}")
+    text = pad_wiring.cut_window(clamp_bound.deck(bench, corner, netlist, False), bench)
     output = spice.run(text, Path(folder) / bench / corner.name, f"{bench}.sp")
     return read_figures(output, ["v_pad_peak_v", "v_rail_peak_v"])
 

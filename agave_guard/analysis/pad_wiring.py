@@ -38,7 +38,7 @@ JOBS       = 2
 # The runs stop at 20 ns, where the benches run 50 ns. The zap's current and
 # the pad peak at 2.5 ns, and past 20 ns the transient on a floating rail can
 # crawl for the run's whole time limit.
-TRAN       = "tran 20p 50n"
+TRAN       = re.compile(r"^tran 20p \S+(?: 0 \S+)?( uic)?$", re.MULTILINE)
 STOP       = "20n"
 
 # Every run of both copies holds a rail capacitor, which stands for the
@@ -58,7 +58,8 @@ ROLES = {
     "idiodevss_4kv": ("isolation", "anode", "cathode"),
     "rppd":          ("plus", "minus", "body"),
 }
-PARAMETERS = {"w", "l", "b", "m"}
+PARAMETERS   = {"w", "l", "b", "m"}
+COEFFICIENTS = ("tc1", "tc2")
 
 
 class WiringError(ValueError):
@@ -81,12 +82,13 @@ class Device:
 
 @dataclass
 class Extracted:
-    path:      Path
-    ports:     list
-    substrate: str
-    devices:   list
-    resistors: list     # (node_a, node_b, ohms)
-    text:      str
+    path:         Path
+    ports:        list
+    substrate:    str
+    devices:      list
+    resistors:    list     # (node_a, node_b, ohms) at the kit's TNOM
+    coefficients: list     # (tc1, tc2) of each resistor, (0, 0) where its line gives none
+    text:         str
 
 
 def _ohms(word, line, where):
@@ -99,6 +101,22 @@ def _ohms(word, line, where):
     return value
 
 
+def _coefficients(words, line, where):
+    """(tc1, tc2) of a wiring resistor's keys; a hand-written resistor may have none."""
+    found = {}
+    for word in words:
+        key, equals, value = word.lower().partition("=")
+        if key not in COEFFICIENTS or not equals or key in found:
+            raise WiringError(f"{where}: unreadable temperature coefficient {word!r}: {line}")
+        try:
+            found[key] = spice.number(value, where)
+        except spice.NumberError as error:
+            raise WiringError(f"{where}: {error}") from None
+        if not math.isfinite(found[key]):
+            raise WiringError(f"{where}: {key} is not finite: {line}")
+    return found.get("tc1", 0.0), found.get("tc2", 0.0)
+
+
 def read_extracted(path, cell=CELL, schematic=PAD_CELL):
     """Devices and wiring resistors of an own extracted netlist, checked line by line."""
     path = Path(path)
@@ -107,7 +125,7 @@ def read_extracted(path, cell=CELL, schematic=PAD_CELL):
     text = path.read_text(errors="replace")
     expected = schematic_ports(schematic, cell)
     ports, substrate, ended, own = None, None, False, None
-    devices, resistors, kept = [], [], []
+    devices, resistors, coefficients, kept = [], [], [], []
     for number, line in enumerate(text.splitlines(), 1):
         where = f"{path.name}:{number}"
         words = line.split()
@@ -152,10 +170,11 @@ def read_extracted(path, cell=CELL, schematic=PAD_CELL):
             if not set(params) <= PARAMETERS or words.index(names[-1]) != len(names):
                 raise WiringError(f"{where}: unreadable device parameters: {line}")
             devices.append(Device(words[0], names[-1], tuple(names[:-1])))
-        elif head in "RC" and len(words) == 4:
-            value = _ohms(words[3], line, where) if head == "R" else spice.number(words[3], where)
-            if head == "R":
-                resistors.append((words[1], words[2], value))
+        elif head == "R" and len(words) >= 4 and "=" not in "".join(words[:4]):
+            resistors.append((words[1], words[2], _ohms(words[3], line, where)))
+            coefficients.append(_coefficients(words[4:], line, where))
+        elif head == "C" and len(words) == 4:
+            spice.number(words[3], where)
         else:
             raise WiringError(f"{where}: unreadable line: {line}")
     if ports is None or not ended:
@@ -164,7 +183,7 @@ def read_extracted(path, cell=CELL, schematic=PAD_CELL):
         raise WiringError(f"{path} lacks a '{SUBSTRATE} NET' line naming a port or 0")
     if own is not None:
         raise WiringError(f"{path}: subcircuit {own} has no .ends")
-    return Extracted(path, ports, substrate, devices, resistors, "\n".join(kept) + "\n")
+    return Extracted(path, ports, substrate, devices, resistors, coefficients, "\n".join(kept) + "\n")
 
 
 # -----------------------------------------------------------------------------
@@ -398,9 +417,9 @@ def scaled(path, factor, out):
     lines = []
     for line in Path(path).read_text().splitlines():
         words = line.split()
-        if len(words) == 4 and words[0][0].upper() == "R":
+        if len(words) >= 4 and words[0][0].upper() == "R":
             value = spice.number(words[3], words[0]) * factor
-            line = re.sub(r"\S+\s*$", f"{value:.6g}", line)
+            line = " ".join([*words[:3], f"{value:.6g}", *words[4:]])
         lines.append(line)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(lines) + "\n")
@@ -411,12 +430,18 @@ def scaled(path, factor, out):
 # Runs
 # -----------------------------------------------------------------------------
 
+def cut_window(text, bench):
+    """The deck with its one transient line cut to STOP, its uic kept."""
+    found = TRAN.findall(text)
+    if len(found) != 1:
+        raise ValueError(f"{bench}: no single transient line to cut at {STOP}")
+    return TRAN.sub(lambda match: f"tran 20p {STOP}{match.group(1) or ''}", text)
+
+
 def run(netlist, bench, corner, folder):
     """Figures of one pad bench on a netlist copy at one corner, in its own folder."""
     title, _, rest = clamp_bound.deck(bench, corner, netlist, False).partition("\n")
-    if TRAN not in rest:
-        raise ValueError(f"{bench}: the transient line has changed; the wiring runs cut it at {STOP}")
-    rest = rest.replace(TRAN, f"tran 20p {STOP}", 1)
+    rest = cut_window(rest, bench)
     if DUT not in rest:
         raise ValueError(f"{bench}: no line {DUT.strip()!r} to put the rail capacitor before")
     if "Crail " not in rest:
@@ -486,10 +511,14 @@ def study(folder, extracted_path, jobs=JOBS):
     """Peak lines, rows, words, the PS verdict and the failed runs of the wiring budget."""
     folder = Path(folder)
     extracted = read_extracted(extracted_path)
-    legs = path_resistance(extracted)
     corners = pad_benches.corners(clamp_bound.LIMITS)
     if CORNER not in corners:
         raise ValueError(f"{clamp_bound.LIMITS} holds no corner {CORNER}")
+
+    # the wiring carries the kit's coefficient, so the rise is held against its value at the corner
+    hot = kit.wiring_coefficients().factor(corners[CORNER].temp)
+    legs = {path: {net: ohms * hot for net, ohms in found.items()}
+            for path, found in path_resistance(extracted).items()}
     with_wiring = copy(CHOSEN, folder / "io_guard_extracted.spice", extracted)
     schematic = copy(CHOSEN, folder / "io_guard_schematic.spice")
 

@@ -6,6 +6,7 @@ import argparse
 import csv
 import math
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -18,19 +19,24 @@ from agave_guard.analysis import pad_benches
 from agave_guard.circuits import netlist as netlist_reader
 from agave_guard.spice import FigureError, read_figures
 
-ROOT        = Path(__file__).resolve().parents[2]
-RAIL_LIMITS = ROOT / "signoff" / "rail_clamp.limits.toml"
-SCHEMATIC   = ROOT / "cells" / "rail_clamp_rc_hold.spice"
-BUILD       = ROOT / "build" / "rail_waves"
-CELL        = "rail_clamp"
-MESD_MODEL  = "sg13_hv_nmos"
-WAVE_FILE   = "waves.txt"
-CSV_FILE    = "waves.csv"
+ROOT         = Path(__file__).resolve().parents[2]
+RAIL_CONFIG  = ROOT / "signoff" / "rail_clamp.toml"
+IO_CONFIG    = ROOT / "signoff" / "io_guard.toml"
+SCHEMATIC    = ROOT / "cells" / "rail_clamp_rc_hold.spice"
+IO_SCHEMATIC = ROOT / "cells" / "io_guard_esd_rc_hold.spice"
+BUILD        = ROOT / "build" / "rail_waves"
+CELL         = "rail_clamp"
+MESD_MODEL   = "sg13_hv_nmos"
+WAVE_FILE    = "waves.txt"
+CSV_FILE     = "waves.csv"
 
 # droop window of power_on_fast.sp and the agreement asked of the two readings
 DROOP_FROM_S     = 25e-9
 DROOP_TO_S       = 200e-9
 DROOP_AGREEMENT  = 0.2      # percentage points
+
+# a peak printed to seven digits against the same samples written to nine
+PEAK_AGREEMENT   = 1e-3     # V
 
 
 class WaveError(ValueError):
@@ -43,12 +49,18 @@ class WaveError(ValueError):
 
 @dataclass(frozen=True)
 class Wave:
-    bench:   str
-    corner:  str
-    figure:  str
-    nodes:   tuple      # (CSV column, bench node); the gate is added per netlist
-    end_s:   float
-    title:   str
+    bench:     str
+    corner:    str
+    figure:    str
+    nodes:     tuple                  # (CSV column, bench node); the gate is added per netlist
+    end_s:     float
+    title:     str
+    cell:      str   = CELL
+    schematic: Path  = SCHEMATIC
+    gate:      str   = "gate"         # MESD's gate net, flattened as the own extraction names it
+    config:    Path  = RAIL_CONFIG    # signoff configuration: limits, [spice] include and options
+    peak:      tuple = ()             # (CSV column, reference column) whose largest gap is the figure
+    whole:     bool  = False          # keep the whole run in the CSV and draw it in a second panel
 
 
 WAVES = {
@@ -56,46 +68,77 @@ WAVES = {
                           (("vdd_v", "vdd"), ("source_v", "supply")), 200e-9, "fast power-on"),
     "hbm_rail":      Wave("hbm_rail", "ss_hot", "v_peak_v",
                           (("vdd_v", "vdd"),), 100e-9, "2 kV HBM into VDD"),
+    "hbm_ps":        Wave("hbm_ps", "ss_hot", "v_pad_peak_v",
+                          (("pad_v", "pad"), ("vdd_v", "vdd"), ("vss_v", "vss")), 100e-9,
+                          "2 kV HBM into PAD, VSS grounded (PS)", cell="io_guard", schematic=IO_SCHEMATIC,
+                          gate="clamp_gate", config=IO_CONFIG, peak=("pad_v", "vss_v"), whole=True),
 }
 
-LABELS = {"vdd_v": "VDD", "source_v": "source", "gate_v": "MESD gate"}
+LABELS = {"vdd_v": "VDD", "source_v": "source", "gate_v": "MESD gate", "pad_v": "PAD"}
 
 
 def wave_columns(wave):
     return (*[column for column, _ in wave.nodes], "gate_v")
 
 
+def setup(wave):
+    """Limits file, own model files and ngspice options of the wave's signoff configuration."""
+    try:
+        table = tomllib.loads(Path(wave.config).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise WaveError(f"cannot read {wave.config}: {error}") from None
+    if not isinstance(table.get("include"), str):
+        raise WaveError(f"{wave.config}: no include naming the limits file")
+    spice_table = table.get("spice", {})
+    if not isinstance(spice_table, dict):
+        raise WaveError(f"{wave.config}: spice is not a table")
+    includes, options = spice_table.get("include", []), spice_table.get("options", "")
+    if not isinstance(includes, list) or not all(isinstance(path, str) for path in includes):
+        raise WaveError(f"{wave.config}: [spice] include is not a list of paths")
+    if not isinstance(options, str):
+        raise WaveError(f"{wave.config}: [spice] options is not a string")
+    return ROOT / table["include"], tuple(includes), options
+
+
 # -----------------------------------------------------------------------------
 # Nodes
 # -----------------------------------------------------------------------------
 
-def _subcircuit_lines(text, source):
-    """Logical lines inside .subckt rail_clamp."""
-    inside, found, seen = False, [], False
+def _subcircuits(text, source):
+    """Logical lines of every .subckt, by lower-case name."""
+    found, name = {}, None
     for number, line in netlist_reader.logical_lines(text, source):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == CELL
-            seen = seen or inside
+            if len(words) < 2:
+                raise WaveError(f"{source}:{number}: .subckt without a name")
+            name = words[1].lower()
+            found[name] = []
         elif keyword == ".ends":
-            inside = False
-        elif inside:
-            found.append((number, line))
-    if not seen:
-        raise WaveError(f"{source}: no .subckt {CELL}")
+            name = None
+        elif name is not None:
+            found[name].append((number, line))
     return found
 
 
-def gate_node(text, source="<text>"):
-    """The node on MESD's gate: the gate of the widest hv NMOS, named gate or gate_*."""
+def _widest(cell, subcircuits, source, depth=0):
+    """Width and dotted node path of the widest hv NMOS gate in a cell and the cells it holds."""
+    if depth > len(subcircuits):
+        raise WaveError(f"{source}: {cell} holds itself")
     widest, node = 0.0, None
-    for number, line in _subcircuit_lines(text, source):
+    for number, line in subcircuits[cell]:
         if line[0].lower() != "x":
             continue
         words = netlist_reader.tokens(line)
         positional = [word for word in words if "=" not in word]
-        if positional[-1].lower() != MESD_MODEL or len(positional) != 6:
+        device = positional[-1].lower()
+        if device in subcircuits:
+            width, inner = _widest(device, subcircuits, source, depth + 1)
+            if width > widest:
+                widest, node = width, f"{positional[0]}.{inner}"
+            continue
+        if device != MESD_MODEL or len(positional) != 6:
             continue
         sizes = dict(word.lower().split("=", 1) for word in words if "=" in word)
         try:
@@ -104,20 +147,36 @@ def gate_node(text, source="<text>"):
             raise WaveError(f"{source}:{number}: no readable MOS width ({error})") from None
         if width > widest:
             widest, node = width, positional[2]
+    return widest, node
+
+
+def flat_name(node):
+    """A dotted node path as the own extraction flattens it: xclamp.gate is clamp_gate."""
+    *instances, net = node.lower().split(".")
+    return "_".join([instance[1:] for instance in instances] + [net])
+
+
+def gate_node(text, source="<text>", cell=CELL, gate="gate"):
+    """The node on MESD's gate: the gate of the widest hv NMOS, under the cell or a cell it holds."""
+    subcircuits = _subcircuits(text, source)
+    if cell not in subcircuits:
+        raise WaveError(f"{source}: no .subckt {cell}")
+    _, node = _widest(cell, subcircuits, source)
     if node is None:
-        raise WaveError(f"{source}: {CELL} holds no {MESD_MODEL}")
-    if node.lower() != "gate" and not node.lower().startswith("gate_"):
-        raise WaveError(f"{source}: MESD's gate is on node {node}, not gate or gate_*")
+        raise WaveError(f"{source}: {cell} holds no {MESD_MODEL}")
+    flat = flat_name(node)
+    if flat != gate and not flat.startswith(f"{gate}_"):
+        raise WaveError(f"{source}: MESD's gate is on node {node}, not {gate} or {gate}_*")
     return node.lower()
 
 
-def clamp_instance(deck_text):
-    """Name of the bench's first rail_clamp instance, which takes the zap or the supply."""
+def clamp_instance(deck_text, cell=CELL):
+    """Name of the bench's first instance of the cell, which takes the zap or the supply."""
     for line in deck_text.splitlines():
         words = line.split()
-        if words and words[0][0].lower() == "x" and words[-1].lower() == CELL:
+        if words and words[0][0].lower() == "x" and words[-1].lower() == cell:
             return words[0].lower()
-    raise WaveError(f"the bench holds no {CELL} instance")
+    raise WaveError(f"the bench holds no {cell} instance")
 
 
 # -----------------------------------------------------------------------------
@@ -126,8 +185,13 @@ def clamp_instance(deck_text):
 
 def deck(wave, corner, netlist):
     """The bench deck at one corner writing its nodes to waves.txt, and the gate's vector."""
-    text = pad_benches.deck_text(wave.bench, corner, netlist)
-    gate = f"{clamp_instance(text)}.{gate_node(Path(netlist).read_text(), str(netlist))}"
+    _, includes, options = setup(wave)
+    text = pad_benches.deck_text(wave.bench, corner, netlist, includes)
+    if options:
+        title, _, body = text.partition("\n")
+        text = f"{title}\n.option {options}\n{body}"
+    node = gate_node(Path(netlist).read_text(), str(netlist), wave.cell, wave.gate)
+    gate = f"{clamp_instance(text, wave.cell)}.{node}"
     vectors = " ".join(f"v({node})" for _, node in wave.nodes) + f" v({gate})"
     lines = ["set wr_singlescale", "set wr_vecnames", "set numdgt=9", f"wrdata {WAVE_FILE} {vectors}"]
     if text.count("\n.endc") != 1:
@@ -165,16 +229,18 @@ def write_csv(path, columns, rows):
 
 
 def run(wave, netlist, corner, folder):
-    """Bench figures, the CSV of the wave's nodes up to its end and the gate's vector."""
+    """Bench figures, the CSV of the wave's nodes (to its end or the whole run) and the gate's vector."""
     folder = Path(folder)
     text, gate = deck(wave, corner, netlist)
     (folder / WAVE_FILE).unlink(missing_ok=True)
     output = spice.run(text, folder, f"{wave.bench}.sp")
     (folder / f"{wave.bench}.log").write_text(output)
-    figures = read_figures(output, pad_benches.RAIL_FIGURES[wave.bench])
+    figures = read_figures(output, {**pad_benches.FIGURES, **pad_benches.RAIL_FIGURES}[wave.bench])
 
     columns = ("time_s", *wave_columns(wave))
-    rows = [row for row in _written(folder / WAVE_FILE, columns) if row[0] <= wave.end_s * (1 + 1e-9)]
+    rows = _written(folder / WAVE_FILE, columns)
+    if not wave.whole:
+        rows = [row for row in rows if row[0] <= wave.end_s * (1 + 1e-9)]
     path = folder / CSV_FILE
     write_csv(path, columns, rows)
     return figures, path, gate
@@ -242,24 +308,44 @@ def check_droop(bench_pct, own_pct, agreement=DROOP_AGREEMENT):
     return gap
 
 
+def peak_v(waves, column, reference):
+    """Largest magnitude of one column less another over the whole waveform."""
+    return float(np.max(np.abs(waves[column] - waves[reference])))
+
+
+def check_peak(bench_v, own_v, agreement=PEAK_AGREEMENT):
+    gap = abs(bench_v - own_v)
+    if not gap <= agreement:
+        raise WaveError(f"peak: the bench reads {bench_v:.7g} V, the waveform {own_v:.7g} V; "
+                        f"{gap:.3g} V apart, more than {agreement:g}")
+    return gap
+
+
 # -----------------------------------------------------------------------------
 # Figure
 # -----------------------------------------------------------------------------
 
-def plot(waves, wave, netlist, corner, path):
-    figure = Figure(figsize=(7.0, 4.0), dpi=100)
-    FigureCanvasAgg(figure)
-    axes = figure.subplots()
-    time_ns = 1e9 * waves["time_s"]
+def _panel(axes, waves, scale, unit, end):
+    time = scale * waves["time_s"]
     for column, label in LABELS.items():
         if column in waves:
-            axes.plot(time_ns, waves[column], linewidth=1.0, label=label)
-    axes.set_xlabel("time (ns)")
+            axes.plot(time, waves[column], linewidth=1.0, label=label)
+    axes.set_xlabel(f"time ({unit})")
     axes.set_ylabel("voltage (V)")
-    axes.set_title(f"{Path(netlist).name}, {corner.name}: {wave.title}", fontsize=10)
-    axes.set_xlim(0, 1e9 * wave.end_s)
+    axes.set_xlim(0, scale * end)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8, loc="best")
+
+
+def plot(waves, wave, netlist, corner, path):
+    """The first end_s in ns; below it the whole run in µs when the wave keeps it."""
+    figure = Figure(figsize=(7.0, 6.0 if wave.whole else 4.0), dpi=100)
+    FigureCanvasAgg(figure)
+    panels = figure.subplots(2, 1) if wave.whole else [figure.subplots()]
+    _panel(panels[0], waves, 1e9, "ns", wave.end_s)
+    panels[0].set_title(f"{Path(netlist).name}, {corner.name}: {wave.title}", fontsize=10)
+    if wave.whole:
+        _panel(panels[1], waves, 1e6, "µs", float(waves["time_s"][-1]))
     figure.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, metadata={"Software": "agave_guard.analysis.rail_waves"})
@@ -278,6 +364,10 @@ def report(wave, netlist, corner, folder, plot_path):
         own = droop_pct(waves)
         check_droop(figures[wave.figure], own)
         rows.append(("droop_waveform_pct", own))
+    if wave.peak:
+        own = peak_v(waves, *wave.peak)
+        check_peak(figures[wave.figure], own)
+        rows.append((wave.figure.removesuffix("_v") + "_waveform_v", own))
 
     words = [f"{Path(netlist).name} at {corner.name}, MESD gate v({gate})", f"waveforms written to {path}"]
     if plot_path:
@@ -289,21 +379,24 @@ def report(wave, netlist, corner, folder, plot_path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="rail clamp waveforms of one bench, saved and plotted")
     parser.add_argument("bench", choices=sorted(WAVES))
-    parser.add_argument("netlist", nargs="?", default=str(SCHEMATIC), help="netlist holding rail_clamp")
-    parser.add_argument("--corner", help="corner of rail_clamp.limits.toml (default: tt at power-on, "
+    parser.add_argument("netlist", nargs="?", help="netlist holding the bench's cell (default: its "
+                                                   "schematic, rail_clamp or io_guard)")
+    parser.add_argument("--corner", help="corner of the cell's limits file (default: tt at power-on, "
                                          "ss_hot at HBM)")
     parser.add_argument("--plot", help="PNG of the waveforms")
     parser.add_argument("--folder", help="run folder (default: build/rail_waves/NETLIST/BENCH/CORNER)")
     args = parser.parse_args(argv)
 
     wave = WAVES[args.bench]
+    netlist = args.netlist or str(wave.schematic)
     try:
-        table = pad_benches.corners(RAIL_LIMITS)
+        limits, _, _ = setup(wave)
+        table = pad_benches.corners(limits)
         name = args.corner or wave.corner
         if name not in table:
-            raise WaveError(f"corner {name} is not in {RAIL_LIMITS.name}")
-        folder = Path(args.folder) if args.folder else BUILD / Path(args.netlist).stem / wave.bench / name
-        rows, words = report(wave, args.netlist, table[name], folder, args.plot)
+            raise WaveError(f"corner {name} is not in {limits.name}")
+        folder = Path(args.folder) if args.folder else BUILD / Path(netlist).stem / wave.bench / name
+        rows, words = report(wave, netlist, table[name], folder, args.plot)
     except (ValueError, OSError, FigureError, kit.KitError, spice.SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -5,6 +5,7 @@
 import argparse
 import csv
 import math
+import re
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -216,11 +217,42 @@ meas tran v_gate_drop_v find gate_drop at = t_pad_peak
 print v_gate_drop_v"""
 
 
+# With MESD at 150 fingers, rc_inverter's late rise of the rail stops ngspice
+# 644 ns into PS at tt under the trapezoidal rule (timestep too small in D_P1's
+# diodevdd_4kv), and both rules stop it at ff_cold on Y's isolbox junction. A
+# run that stops is run once more with gear; one that stops again gives no value,
+# and the table names both kinds.
+GEAR   = ".option method=gear"
+STALL  = "Timestep too small"
+geared, stopped = [], []
+
+
+def with_gear(text, bench):
+    """The deck with gear integration set before its control section."""
+    if text.count("\n.control") != 1:
+        raise ValueError(f"{bench}: no single control section to set gear before")
+    return text.replace("\n.control", f"\n{GEAR}\n.control", 1)
+
+
 def io_peak(variant, bench, corner, folder):
     netlist = CELLS / f"io_guard_{pad.CHOSEN}_{variant}.spice"
     text = clamp_bound.deck(bench, corner, netlist, False)
     text = text.replace(".endc", GATE_LINES.format(rail=clamp_bound.RAILS[bench]) + "\n.endc", 1)
-    output = spice.run(text, Path(folder) / "io" / variant / bench / corner.name, f"{bench}.sp")
+    run_folder = Path(folder) / "io" / variant / bench / corner.name
+    try:
+        output = spice.run(text, run_folder, f"{bench}.sp")
+    except spice.SpiceError as error:
+        if STALL not in str(error):
+            raise
+        try:
+            output = spice.run(with_gear(text, bench), run_folder / "gear", f"{bench}.sp")
+        except spice.SpiceError as again:
+            if STALL not in str(again):
+                raise
+            stopped.append(f"{variant} {bench} {corner.name}: {STALL.lower()} "
+                           f"{str(again).split('time = ')[-1].split(',')[0]} s into the zap with either rule")
+            return None
+        geared.append(f"{variant} {bench} {corner.name}")
     return read_figures(output, ["v_pad_peak_v", "v_rail_peak_v", "v_gate_drop_v"])
 
 
@@ -232,6 +264,8 @@ def io_worst(variant, corners, folder):
         points, drops = [], {}
         for corner in corners.values():
             figures = io_peak(variant, bench, corner, folder)
+            if figures is None:
+                continue
             points.append((corner.name, figures["v_pad_peak_v"]))
             drops[corner.name] = figures["v_gate_drop_v"]
         peak = worst(table[name], points)
@@ -364,6 +398,10 @@ def main(argv=None):
         chosen, why = choose(judged)
         for line in report(judged, drops, chosen, why):
             print(line)
+        for run in geared:
+            print(f"# {run}: stopped under the trapezoidal rule, run with gear")
+        for run in stopped:
+            print(f"# no value: {run}")
         gap = crosscheck(chosen.name, corners, args.folder)
         print(f"crosscheck_gap_pct = {100 * gap:.4g}   # own bench runs against signoff's, {chosen.name}")
         for case, (w, row) in planted(chosen.name, corners, args.folder).items():

@@ -462,8 +462,8 @@ def _merged(boxes):
     return region.merged()
 
 
-def draw_cell(layout, version=VERSION):
-    """The top cell: group cells, resistors, straps, TopVia2 lattices and the port pins."""
+def draw_cell(layout, version=VERSION, ports=True):
+    """The top cell: group cells, resistors, straps, TopVia2 lattices and, with ports, the port pins."""
     found = plan_layout(layout, version)
     top = layout.create_cell(CELL)
     canvas = draw.Canvas(layout, top)
@@ -489,7 +489,8 @@ def draw_cell(layout, version=VERSION):
         canvas.cell.shapes(canvas.index("Metal1.drawing")).insert(_merged(boxes))
     for net, box in found.pins.items():
         x1, y1, x2, y2 = box
-        canvas.label(net, (x1 + x2) / 2, (y1 + y2) / 2, x1, y1, x2, y2, metal="TopMetal2")
+        if ports:
+            canvas.label(net, (x1 + x2) / 2, (y1 + y2) / 2, x1, y1, x2, y2, metal="TopMetal2")
     return top, found
 
 

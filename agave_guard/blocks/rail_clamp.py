@@ -273,8 +273,8 @@ def _tower_pieces(found, net):
     return [(max(x1, tx1), y1, min(x2, tx2), y2) for x1, y1, x2, y2 in mos_array.pieces(half)]
 
 
-def draw_cell(layout):
-    """The top cell: parts, channel, MESD towers, rail buses and the port pins."""
+def draw_cell(layout, ports=True):
+    """The top cell: parts, channel, MESD towers, rail buses and, with ports, the port pins."""
     found = plan_layout(layout)
     top = layout.create_cell(CELL)
     canvas = draw.Canvas(layout, top)
@@ -324,7 +324,8 @@ def draw_cell(layout):
     for net, tower in found.towers.items():
         x1, y1, x2, _ = tower
         box = (x1, y1, x2, y1 + PIN_SIDE)
-        canvas.label(net, (x1 + x2) / 2, y1 + PIN_SIDE / 2, *box, metal="TopMetal2")
+        if ports:
+            canvas.label(net, (x1 + x2) / 2, y1 + PIN_SIDE / 2, *box, metal="TopMetal2")
         found.pins[net] = box
     return top, found
 

@@ -8,16 +8,18 @@ from pathlib import Path
 
 import numpy as np
 
+from agave_guard import kit
 from agave_guard.extract import capacitance, devices, names, nets, resistance
 from agave_guard.extract import ExtractionError
 
 ROOT        = Path(__file__).resolve().parents[2]
 OWN_DEVICES = {"idiodevss_4kv": ROOT / "benches" / "lib" / "idiodevss.lib"}
 
-GROUND    = "0"
-SUBSTRATE = "* substrate:"
-NUMBER    = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-SCALES    = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+GROUND       = "0"
+SUBSTRATE    = "* substrate:"
+COEFFICIENTS = ("tc1", "tc2")
+NUMBER       = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SCALES       = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
 @dataclass
@@ -62,8 +64,27 @@ def schematic_ports(path, cell):
     raise ExtractionError(f"{path} holds no subcircuit {cell}")
 
 
-def schematic_devices(path, cell):
-    """Kit devices of a cell in its SPICE schematic, nets in the kit's terminal order."""
+def _subcircuits(path):
+    """{name: ports} of every subcircuit a SPICE file defines."""
+    found = {}
+    for line in _statements(path):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            found[words[1]] = [word for word in words[2:] if "=" not in word]
+    return found
+
+
+def schematic_devices(path, cell, prefix="", nets_of=None, depth=0):
+    """Kit devices of a cell in its SPICE schematic, nets in the kit's terminal order.
+
+    An instance of another subcircuit of the same file is flattened: its
+    devices take the instance's name as a prefix, its ports the nets they meet
+    and its inner nets the instance's name without the x, joined by '_'.
+    """
+    if depth > 8:
+        raise ExtractionError(f"{path}: subcircuits nest deeper than 8 levels at {cell}")
+    subcircuits = _subcircuits(path)
+    nets_of = nets_of or {}
     found = []
     for inside, words, line in devices.statements_of(_statements(path), cell, path):
         keyword = words[0].lower()
@@ -72,9 +93,18 @@ def schematic_devices(path, cell):
         positional = [word for word in words if "=" not in word]
         params = dict(word.lower().split("=", 1) for word in words if "=" in word)
         model = positional[-1]
+        outer = [nets_of.get(net, f"{prefix}{net}" if prefix else net) for net in positional[1:-1]]
+        if keyword[0] == "x" and model in subcircuits and model not in devices.MODELS:
+            ports = subcircuits[model]
+            if len(ports) != len(outer) or params:
+                raise ExtractionError(f"instance of {model} with {len(outer)} nets for {len(ports)} ports, "
+                                      f"or with parameters, in schematic line: {line}")
+            inner = f"{prefix}{words[0][1:]}_"
+            found += schematic_devices(path, model, inner, dict(zip(ports, outer)), depth + 1)
+            continue
         if keyword[0] != "x" or len(positional) < 3 or model not in devices.MODELS:
             raise ExtractionError(f"no kit device of the own extraction in schematic line: {line}")
-        nets = positional[1:-1]
+        nets = outer
         kind = devices.MODELS[model]
         terminals = devices.KINDS[kind][2]
         if len(nets) != len(terminals):
@@ -84,7 +114,7 @@ def schematic_devices(path, cell):
         count = devices.multiplier(params, line, "schematic")
         if kind == "mos":
             count *= devices.multiplier(params, line, "schematic", key="ng")
-        found.append(names.Instance(words[0], model, nets, count))
+        found.append(names.Instance(f"{prefix}{words[0]}", model, nets, count))
     return found
 
 
@@ -274,6 +304,13 @@ def _farads(value):
     return f"{value * 1e15:.6g}f"
 
 
+def _coefficient_words(coefficients):
+    words = [f"tc1={coefficients.tc1:.6g}"]
+    if coefficients.tc2:
+        words.append(f"tc2={coefficients.tc2:.6g}")
+    return " ".join(words)
+
+
 def lines(extraction, command):
     """Netlist text: devices, the HBM resistor networks and the capacitors."""
     ground = extraction.capacitance.substrate or GROUND
@@ -290,10 +327,14 @@ def lines(extraction, command):
         text.append(" ".join([f"X{name}", *nodes, device.model, *_params(device), *multiplier]))
 
     count = 0
-    for net in extraction.resistors:
-        for a, b, ohms in extraction.resistors[net]:
-            count += 1
-            text.append(f"R{count} {a} {b} {ohms:.6g}")
+    if any(extraction.resistors.values()):
+        coefficients = kit.wiring_coefficients()
+        tc = _coefficient_words(coefficients)
+        text.append(f"* wiring resistors carry {tc} of the kit's {coefficients.source}, about tnom {kit.TNOM:g} C")
+        for net in extraction.resistors:
+            for a, b, ohms in extraction.resistors[net]:
+                count += 1
+                text.append(f"R{count} {a} {b} {ohms:.6g} {tc}")
 
     count = 0
     for net, value in sorted(cap.ground.items()):
@@ -374,11 +415,28 @@ def _value(text, line):
 class Elements:
     """The cell's statements of an own netlist: ports, instances, resistors and capacitors."""
 
-    substrate: str
-    ports:     list
-    instances: list      # (name, [nodes], model, {parameter: value})
-    resistors: list      # (node_a, node_b, ohms)
-    capacitors: list     # (node_a, node_b, farads)
+    substrate:    str
+    ports:        list
+    instances:    list     # (name, [nodes], model, {parameter: value})
+    resistors:    list     # (node_a, node_b, ohms) at the kit's TNOM
+    coefficients: list     # (tc1, tc2) of each resistor, in the same order
+    capacitors:   list     # (node_a, node_b, farads)
+
+
+def _resistor(words, line, where):
+    """A wiring resistor and its (tc1, tc2); tc1 must be given, tc2 may be."""
+    if len(words) < 4 or any("=" in word for word in words[:4]):
+        raise ExtractionError(f"unreadable resistor in {where}: {line}")
+    params = {}
+    for word in words[4:]:
+        key, equals, value = word.lower().partition("=")
+        if key not in COEFFICIENTS or not equals or key in params:
+            raise ExtractionError(f"unreadable temperature coefficient {word!r} in {where}: {line}")
+        params[key] = _value(value, line)
+    if "tc1" not in params:
+        raise ExtractionError(f"resistor without tc1 in {where}, written before the wiring carried the kit's "
+                              f"temperature coefficient (run make extract): {line}")
+    return (words[1], words[2], _value(words[3], line)), (params["tc1"], params.get("tc2", 0.0))
 
 
 def read_elements(path):
@@ -386,7 +444,7 @@ def read_elements(path):
     path = Path(path)
     if not path.is_file():
         raise ExtractionError(f"netlist missing: {path}")
-    substrate, ports, instances, resistors, capacitors = None, None, [], [], []
+    substrate, ports, instances, resistors, coefficients, capacitors = None, None, [], [], [], []
     own, ended = None, False
     for line in path.read_text().splitlines():
         text = line.strip()
@@ -412,13 +470,17 @@ def read_elements(path):
             if len(positional) < 3:
                 raise ExtractionError(f"unreadable instance in {path}: {line}")
             instances.append((words[0], positional[1:-1], positional[-1], params))
-        elif head in "RC" and len(words) == 4:
-            (resistors if head == "R" else capacitors).append((words[1], words[2], _value(words[3], line)))
+        elif head == "R":
+            resistor, coefficient = _resistor(words, line, path)
+            resistors.append(resistor)
+            coefficients.append(coefficient)
+        elif head == "C" and len(words) == 4:
+            capacitors.append((words[1], words[2], _value(words[3], line)))
         else:
             raise ExtractionError(f"unreadable line in {path}: {line}")
     if ports is None or substrate is None:
         raise ExtractionError(f"{path} lacks its .subckt line or its substrate comment")
-    return Elements(substrate, ports, instances, resistors, capacitors)
+    return Elements(substrate, ports, instances, resistors, coefficients, capacitors)
 
 
 def node_nets(elements, where):

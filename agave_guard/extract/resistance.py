@@ -26,6 +26,13 @@ PIXEL_DBU      = 50
 MAX_PIXELS     = 40_000_000     # a layer's raster, about 300 x 300 um
 COVERED        = 1e-9           # least pixel fraction taken as metal
 NEGLIGIBLE     = 1e-9           # conductance against the largest self conductance
+
+# A net reduced to its terminals couples every pair, so a wide clamp's rails hold
+# thousands of weak links that set ngspice's run time. A link under this share of
+# either end's total conductance is left out: on io_guard with a 150-finger MESD
+# that drops 37 % of the resistors and halves a 3 us PS run, and raises the
+# strap figures by 0.14 % and the pad peak by 1.5 mV.
+WEAK_LINK      = 1e-4
 ISLANDS_SHOWN  = 3
 
 PIXEL_UM = PIXEL_DBU * DBU_UM
@@ -377,17 +384,23 @@ class _Mesh:
 # Interface
 # -----------------------------------------------------------------------------
 
-def _resistors(names, matrix):
+def _resistors(names, matrix, weak=WEAK_LINK):
+    """Links of a reduced conductance matrix, each under weak times either end's total left out."""
     scale = np.abs(np.diag(matrix)).max()
-    found = []
+    links = []
     for i in range(len(names)):
         for j in range(i + 1, len(names)):
             conductance = -0.5 * (matrix[i, j] + matrix[j, i])
             if conductance < -NEGLIGIBLE * scale:
                 raise ExtractionError(f"negative conductance {conductance} S between {names[i]} and {names[j]}")
             if conductance > NEGLIGIBLE * scale:
-                found.append((names[i], names[j], float(1.0 / conductance)))
-    return found
+                links.append((i, j, conductance))
+    total = np.zeros(len(names))
+    for i, j, conductance in links:
+        total[i] += conductance
+        total[j] += conductance
+    return [(names[i], names[j], float(1.0 / conductance)) for i, j, conductance in links
+            if conductance >= weak * min(total[i], total[j])]
 
 
 def reduce(layers, vias, terminals, grid=0.25):

@@ -20,7 +20,7 @@ FINGER_W    = 50.0      # um, wide fingers keep the HBM transient short
 LENGTH      = 0.45      # um, the hv nMOS minimum
 V_ZAP       = 2000.0
 R_HBM       = 1500.0
-SWEEP       = range(8, 121)   # finger counts simulated at every corner
+SWEEP       = range(8, 201)   # finger counts simulated at every corner, up to the MOS limit
 
 
 @dataclass(frozen=True)

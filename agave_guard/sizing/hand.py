@@ -21,8 +21,8 @@ MAX_RPPD_UM  = 1000.0
 
 # hv MOS sizes the PCells and the model cards take (finger width, length, fingers)
 MOS_LIMITS = {
-    "sg13_hv_nmos": {"w": (0.30, 100.0), "l": (0.45, 10.0), "fingers": (1, 100)},
-    "sg13_hv_pmos": {"w": (0.30, 100.0), "l": (0.40, 10.0), "fingers": (1, 100)},
+    "sg13_hv_nmos": {"w": (0.30, 100.0), "l": (0.45, 10.0), "fingers": (1, 200)},
+    "sg13_hv_pmos": {"w": (0.30, 100.0), "l": (0.40, 10.0), "fingers": (1, 200)},
 }
 
 DIODE_MODELS = {

@@ -155,10 +155,11 @@ def strip_version(name, w, l, count, ohms, about):
 
 
 # The chosen version: the smallest front that holds the pad capacitance with the
-# cells' metal, and the fewest backing diodes whose clamp bound MESD can meet
-# inside its leakage share (main() prints the trade that set them).
-CHOSEN_BACK  = 5
-MESD_FINGERS = 89       # of clamp.FINGER_W, gate at the drain
+# cells' metal. The backing count and MESD's width are the laid-out attempt that
+# sizing/io_levers.py chooses from the rows of the extracted io_guard (the
+# schematic trade of main() started at five and 89).
+CHOSEN_BACK  = 7
+MESD_FINGERS = 150      # of clamp.FINGER_W
 
 VERSIONS = {
     "esd":           esd_version("esd", ("diodevdd_4kv", "diodevdd_2kv"), ("idiodevss_4kv",), CHOSEN_BACK,

@@ -25,8 +25,10 @@ PORT_OVERLAP    = 1.00    # um, a bridge reaches this far into each pin it joins
 
 # Limits the layout's plan is held to. The chosen clamp leaves PS 0.45 V under
 # 10 V on the schematic and MESD's straps take 0.09 V of it, so the cell's
-# straps keep to 0.30 V and leave the rest to the diodes' own metal.
-STRAP_DROP_V    = 0.05    # each strap at its share of 1.333 A
+# straps keep to 0.30 V and leave the rest to the diodes' own metal. A row of
+# seven backing diodes carries X 51.7 mV along its band, so each strap may take
+# 0.06 V, and the path limit binds.
+STRAP_DROP_V    = 0.06    # each strap at its share of 1.333 A
 PATH_DROP_V     = 0.30    # the PS or ND path's straps in all
 
 

@@ -101,8 +101,11 @@ class String:
         return self.stage.device
 
 
-# The window's pick: the fewest stages of its kind inside the leakage share (main() checks)
-STRING = String("nmos_w5l1", 5, 5.0, 1.0)
+# The window's pick: the fewest stages of its kind inside the leakage share (main() checks).
+# The trigger study chose among the candidates with MESD at 89 fingers, and the
+# window keeps that width; io_guard's attempts widened MESD after rc_hold was chosen.
+STRING        = String("nmos_w5l1", 5, 5.0, 1.0)
+STUDY_FINGERS = 89
 
 
 def string_lines(tag, stage, count, top, foot):
@@ -309,13 +312,13 @@ def corner(name, corners):
 def budget(hot, cold, folder):
     """The string's leakage share and the clamp bound at both temperatures, from pad.py."""
     row_ua, vdd = leakage_row()
-    mesd = pad_runs.mesd_leakage([pad.MESD_FINGERS], (hot.name, hot.process, hot.temp), vdd, folder)
+    mesd = pad_runs.mesd_leakage([STUDY_FINGERS], (hot.name, hot.process, hot.temp), vdd, folder)
     cell = pad.VERSIONS[pad.CHOSEN]
     drops = pad_runs.drops(cell, (cold.temp, hot.temp), folder)
     peak = pad.limits().pad_peak_v
     bounds = {t: pad.clamp_bound(pad_runs.mode_drops(group), peak) for t, group in drops.items()}
     _, rail_peak = clamp.locked()
-    return Budget(vdd, row_ua, mesd[pad.MESD_FINGERS], bounds[cold.temp], bounds[hot.temp], rail_peak)
+    return Budget(vdd, row_ua, mesd[STUDY_FINGERS], bounds[cold.temp], bounds[hot.temp], rail_peak)
 
 
 # -----------------------------------------------------------------------------

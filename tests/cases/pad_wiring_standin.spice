@@ -19,12 +19,16 @@ XDN11  VDD_DN11  X_DN11    VSS_DN11  diodevdd_4kv
 XDN12  VDD_DN12  X_DN12    VSS_DN12  diodevdd_4kv
 XDN13  VDD_DN13  X_DN13    VSS_DN13  diodevdd_4kv
 XDN14  VDD_DN14  X_DN14    VSS_DN14  diodevdd_4kv
+XDN15  VDD_DN15  X_DN15    VSS_DN15  diodevdd_4kv
+XDN16  VDD_DN16  X_DN16    VSS_DN16  diodevdd_4kv
 XDN20  VDD_DN20  Y_DN20    PAD_DN20  idiodevss_4kv
 XDP20  VDD_DP20  Y_DP20    VSS_DP20  diodevss_4kv
 XDP21  VDD_DP21  Y_DP21    VSS_DP21  diodevss_4kv
 XDP22  VDD_DP22  Y_DP22    VSS_DP22  diodevss_4kv
 XDP23  VDD_DP23  Y_DP23    VSS_DP23  diodevss_4kv
 XDP24  VDD_DP24  Y_DP24    VSS_DP24  diodevss_4kv
+XDP25  VDD_DP25  Y_DP25    VSS_DP25  diodevss_4kv
+XDP26  VDD_DP26  Y_DP26    VSS_DP26  diodevss_4kv
 XRP0   X_RP0     VDD_RP0   VSS_RP0   rppd w=1u l=3.6u b=0
 XRN0   Y_RN0     VSS_RN0   VSS_RN0B  rppd w=1u l=3.6u b=0
 
@@ -74,6 +78,18 @@ R42  VSS  VSS_RP0   0.05
 R43  Y    Y_RN0     0.05
 R44  VSS  VSS_RN0   0.05
 R45  VSS  VSS_RN0B  0.05
+R46  VDD  VDD_DN15  0.05
+R47  X    X_DN15  0.05
+R48  VSS  VSS_DN15  0.05
+R49  VDD  VDD_DN16  0.05
+R50  X    X_DN16  0.05
+R51  VSS  VSS_DN16  0.05
+R52  VDD  VDD_DP25  0.05
+R53  Y    Y_DP25  0.05
+R54  VSS  VSS_DP25  0.05
+R55  VDD  VDD_DP26  0.05
+R56  Y    Y_DP26  0.05
+R57  VSS  VSS_DP26  0.05
 
 * capacitance
 C1   PAD  VSS  40f

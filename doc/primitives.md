@@ -234,7 +234,7 @@ The parameters of an array are listed below, with sizes in um.
 | parameter | meaning |
 |-----------|---------|
 | device | sg13_hv_nmos or sg13_hv_pmos |
-| fingers | gate fingers, 1 to 100 |
+| fingers | gate fingers, 1 to 200 |
 | w, l | each finger's width and the gate length (l at least 0.45 for the nMOS, 0.40 for the pMOS) |
 | current | current in A that the source and drain straps must carry |
 | ring | the bulk ring, on by default |
