@@ -395,6 +395,8 @@ They were fixed in the plan before the pad_guard layout was drawn.
      - `compare(..., at_least=("PAD",))` in agave_guard/extract/compare.py. tests/test_pad_extract.py
        passes pad_guard's PAD at +2.2 % (total) and +7.9 % (substrate) and fails a copy with PAD 5 %
        low. tests/test_extract_isolated.py holds the rule just past each bound in both orders.
+       tests/test_io_guard_extract.py holds io_guard's PAD the same way on its own extraction and fails
+       its 5 %-low copy (doc/io_guard.md, section 6.1).
    * - 25
      - A size fault remade by the netlists alone leaves the GDS and the own extraction unchanged, so the
        row reads the unchanged figure or pex fails on the mismatch.
@@ -406,8 +408,11 @@ They were fixed in the plan before the pad_guard layout was drawn.
        the CI run of commit 19ffa19 with PS 17.37 V at ss_hot, and tests/test_pad_fault.py holds
        the patch. The rail_clamp faults' patches (tests/cases/faults/trigger_cap_x10_sizes.patch and
        mesd_half_sizes.patch) change agave_guard/sizing/, and their build, `make clamp`, remakes the
-       clamp's GDS, its schematics and its own extraction, on which the rows run. Once io_guard is laid
-       out, its build must also remake the GDS and the own extraction (part io_guard).
+       clamp's GDS, its schematics and its own extraction, on which the rows run. io_guard's two faults
+       (pad_quarter and mesd_half) build with `make io`, which remakes io_guard's GDS, the schematics and
+       its own extraction, and PS runs on the extracted netlist. In the signoff run on the tree of commit
+       d2558fe pad_quarter read 17.50 V and mesd_half 10.18 V at ss_hot, both caught
+       (doc/io_guard.md, section 8).
    * - 26
      - A netlist that lost half its strap resistance reads PS about 2.6 % low, inside a 5 % bar.
      - high
@@ -415,7 +420,11 @@ They were fixed in the plan before the pad_guard layout was drawn.
        times the peak current within 15 %.
      - agave_guard/analysis/pad_wiring.py in `make study`: the rise is 1.02 times R I on PS and 1.00 on
        ND (doc/pad_guard.md, section 7). tests/test_pad_wiring.py fails a copy with every wiring resistor
-       halved (ratio 0.54) and holds the check just inside and past 15 % in both senses.
+       halved (ratio 0.54) and holds the check just inside and past 15 % in both senses. On the laid-out
+       io_guard, agave_guard/analysis/io_wiring.py (in `make study`) reads 0.92 on PS and 0.93 on ND at
+       ss_hot with the wiring at 125 C, and also holds every leg against its hand figure within 20 %
+       (finding 29); tests/test_io_wiring.py fails a copy with every resistor halved on every leg and on
+       the rise (doc/io_guard.md, section 6.2).
 
 7. Review of the pad benches' start
 ===================================
@@ -463,6 +472,67 @@ found.
      - medium
      - The bench comment and the trigger study state it, and the study's table gives the 3 us figures.
        rc_hold held at every corner over 3 us, and the choice does not change.
-     - doc/study_triggers.md, section 3. A pad bench with a 3 us window comes with io_guard on the
-       chosen trigger (part io_guard).
+     - doc/study_triggers.md, section 3. The four pad benches now run 3 us, and io_guard signs off on
+       them with rc_hold on its extracted netlist (doc/io_guard.md, section 5).
 
+8. Review of the io_guard layout and the PS and ND levers
+=========================================================
+
+The io_guard layout, its own extraction with the kit's wiring coefficient and the pruned networks, the pad
+benches' 3 us window with a 2 ns step, the lever attempts and the choice of seven backing diodes and 150
+MESD fingers went to one helper session that had only the requirements and the change. It ran its probes
+in a copy of the tree. The rows below give what it found and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I1
+     - An extraction with every metal sheet value halved, vias kept, passes the pad-side legs against
+       their hand figures: PAD (PS) reads -14.5 %, X -16.4 %, Y -19.3 % and PAD (ND) -13.6 %, since metal
+       is only 29 to 34 % of each of those legs and vias are the rest. Only the legs through MESD fail.
+     - high
+     - Not fixed in this change. The legs must be split into their metal and via parts, or held per
+       layer, so that a factor of 2 in either is seen.
+     - Open. The closing note of the change lists it, and tests/test_io_wiring.py holds only the copy
+       with every resistor halved, which every leg fails.
+   * - I2
+     - The legs through MESD's straps read 18 to 19 % under their hand figure, because
+       `hand.strap_resistance` reads 92.2 mOhm at 150 fingers against the extraction's 76.2 mOhm. A
+       further 1 % moves them out, and a halved join inside them moves them out with it.
+     - medium
+     - Not fixed in this change; the hand band term along the whole array is the suspect
+       (doc/rail_clamp.md, section 4.2).
+     - doc/io_guard.md, section 6.2 gives the figures.
+   * - I3
+     - The CI price of the width (`io_levers.ci_price_s`, 43 minutes) leaves out the three extractions of
+       io_guard, the trigger study's zaps at 150 fingers and the study versions on the 3 us decks.
+     - medium
+     - The time of `.ci/run` on two cores is measured for the chosen design and reported with the
+       change. Its build targets remake the views only when a source changed, which saves two rounds of
+       extraction.
+     - The closing note of the change gives the measured CI time.
+   * - I4
+     - The signoff report in build/ at review time came from a run with `--only faults`, so spec, DRC, LVS
+       and pex were not judged on it.
+     - medium
+     - The reviewer ran DRC, LVS, pex and lock on a copy, all passing. Every figure of the datasheet
+       names its run, and CI runs the whole configuration.
+     - doc/io_guard.md, section 5; the CI log of the change.
+   * - I5
+     - The half-width fault is caught by PS at ss_hot alone, 10.18 V against 10 V.
+     - low
+     - Kept as it stands; the catch is claimed from that figure only. ND reads 10.28 V on the same copy
+       and could be a second entry.
+     - doc/io_guard.md, section 8.
+   * - I6
+     - The input cell's strap limit rose from 50 to 60 mV when the rows grew to seven diodes.
+     - low
+     - The limit is the plan's own share of the 300 mV path budget, which still binds. Counted with the
+       TopVia2 banks the straps exceed both, which is a listed miss.
+     - tests/test_pad_strap_banks.py; doc/pad_guard.md, section 4.2.

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-`rail_clamp` is the 3.3 V power-rail clamp. MESD, an sg13_hv_nmos of 89 fingers of 50 um (4450 um,
+`rail_clamp` is the 3.3 V power-rail clamp. MESD, an sg13_hv_nmos of 150 fingers of 50 um (7500 um,
 L = 0.45 um), carries the HBM current from VDD to VSS in channel conduction, because the kit's PSP models
 have no snapback. Its gate is driven by rc_hold, the trigger chosen in the trigger study
 (doc/study_triggers.md, section 1.1): a 1.1 ns RC detector fires a one-shot of about 1.8 us that holds
@@ -10,8 +10,8 @@ MESD's gate at the rail through three inverters, so the clamp stays on until the
 spent. A 100 kOhm rppd holds the gate low at rest. A kit diodevss_4kv (D_REV) conducts from VSS to VDD on
 the reverse zap.
 
-The width of MESD is set by the pad budget of io_guard (doc/study_pad.md, section 2.3), not by the rail
-row. The layout is drawn by `agave_guard/blocks/rail_clamp.py` (`make gds`) from the sizes in
+The width of MESD is set by the pad peaks of the extracted io_guard (doc/io_guard.md, section 7), not by
+the rail row. The layout is drawn by `agave_guard/blocks/rail_clamp.py` (`make gds`) from the sizes in
 `agave_guard/sizing/rc_triggers.py` and `agave_guard/sizing/pad.py`. The schematic is
 `cells/rail_clamp_rc_hold.spice`, written by `agave_guard/circuits/rail_clamp.py` from the same sizes.
 
@@ -33,7 +33,7 @@ The table lists every device with its size. Every instance is repeated, and no s
 
 | name | device | size | terminals |
 |------|--------|------|-----------|
-| MESD | sg13_hv_nmos | 89 x 50 / 0.45 um | VDD, gate, VSS |
+| MESD | sg13_hv_nmos | 150 x 50 / 0.45 um | VDD, gate, VSS |
 | D_REV | diodevss_4kv | the kit's cell | cathode and n-well ring on VDD, anode on VSS |
 | RD, CD | rppd, cap_cmim | 1 x 20 um (5.2 kOhm), 12 x 12 um (0.22 pF) | detector, VDD to detect to VSS |
 | MPS, MNS | sg13_hv_pmos, sg13_hv_nmos | 2 x 16 / 0.45 um, 0.5 / 4 um | set inverter, detect to fire |
@@ -50,7 +50,8 @@ The values in brackets are the hand figures of `make sizing` at typ.
 
 ## 4. Layout
 
-The cell is 188.4 x 144.2 um (27173 um2, signoff's area figure in the CI log of commit 368d4b8). The picture
+The cell is 230.5 x 144.2 um (33238 um2, signoff's area figure in the signoff run on the tree of commit
+d2558fe). The picture
 below is `make figures`.
 
 ![rail_clamp](rail_clamp.png)
@@ -70,8 +71,8 @@ and `agave_guard/layout/clamp_parts.py` refuses terminal stacks of two nets in o
 
 MESD stands at the right end of the row in its own substrate ring. Its gate bar carries nine stubs to the
 gate track. Its drain and source stripes are joined by Metal3 bands into two Metal4 halves, source on the
-left and drain on the right, as in the gallery's hv MOS. Each half is 36.7 um wide, over the 30 um that the
-kit allows without a slot, so it is cut into two pieces 2 um apart, and a tower of vias climbs from each
+left and drain on the right, as in the gallery's hv MOS. Each half is 61.4 um wide, over the 30 um that the
+kit allows without a slot, so it is cut into three pieces 2 um apart, and a tower of vias climbs from each
 piece to TopMetal2. The VSS and VDD buses run up from the towers over the channel to D_REV, which is
 mirrored so that its anode lies over the source half and its cathode over the drain half. A Metal3 jumper
 joins D_REV's n-well ring to its cathode sheet. The VSS and VDD tracks of the channel reach their buses
@@ -80,20 +81,25 @@ through towers from Metal3 to TopMetal2.
 ### 4.2 MESD straps
 
 `make sizing` prints the resistance of MESD's straps from the cell's own extracted netlist
-(`python -m agave_guard.analysis.clamp_layout`), and the table is its output in the CI log of commit
-368d4b8. It injects an equal current into every finger's drain (or source) node and takes the
+(`python -m agave_guard.analysis.clamp_layout`), and the table is its output in the run of `make sizing`
+on the tree of commit d2558fe. It injects an equal current into every finger's drain (or source) node and takes the
 power-equivalent resistance to the port, so it holds the Metal1 and Metal2 stripes, the bands, the
 halves, the towers and the bus feet. The hand figure (`hand.strap_resistance`) stops at the Metal4
 halves.
 
 | figure | value |
 |--------|-------|
-| drain straps, finger nodes to the VDD pin | 35.5 mOhm |
-| source straps, finger nodes to the VSS pin | 35.2 mOhm |
-| both, own extraction | 70.7 mOhm |
-| both, hand figure to the Metal4 halves | 65.7 mOhm |
-| difference | +7.5 %, held within 20 % |
-| drop at 1.333 A | 94 mV |
+| drain straps, finger nodes to the VDD pin | 38.1 mOhm |
+| source straps, finger nodes to the VSS pin | 38.1 mOhm |
+| both, own extraction | 76.2 mOhm |
+| both, hand figure to the Metal4 halves | 92.2 mOhm |
+| difference | -17.4 %, held within 20 % |
+| drop at 1.333 A | 102 mV |
+
+At 89 fingers the extraction read 70.7 mOhm against 65.7 mOhm by hand (+7.5 %). The hand figure's Metal3
+band term grows with the array's length, while the extraction grows much less, since each of the three
+pieces of a half has its own tower, so the hand figure now lies 17.4 % over the extraction, near the 20 %
+bar.
 
 The check fails on a copy of the netlist with every wiring resistor halved
 (tests/test_rail_clamp_extract.py).
@@ -101,7 +107,7 @@ The check fails on a copy of the netlist with every wiring resistor halved
 ### 4.3 Rings
 
 Every MOS gate and D_REV sit inside a closed, contacted tap ring. `make rings` runs the project's ring check
-on this cell. It finds 113 devices (112 MOS gates, 89 of them MESD's, and one diodevss), each inside a ring.
+on this cell. It finds 174 devices (173 MOS gates, 150 of them MESD's, and one diodevss), each inside a ring.
 tests/test_rail_clamp_layout.py holds a copy with MNF's ring cleared, which the check refuses.
 
 ## 5. Rows
@@ -109,29 +115,30 @@ tests/test_rail_clamp_layout.py holds a copy with MNF's ring cleared, which the 
 `signoff run signoff/rail_clamp.toml` ends in SIGNOFF OPEN, with the half-width fault as its one open item
 (section 7). DRC is clean in the kit's deck (density rules aside, since the cell is no finished tile), LVS
 matches with the kit's KLayout deck, pex takes the own extracted netlist, and every row holds on it at the
-five locked corners and the 20 mismatch samples. The table gives each row's worst figure from the CI run
-on a clean clone of commit 368d4b8, which took 1874 s on two cores.
+five locked corners and the 20 mismatch samples. The table gives each row's worst figure from the signoff
+run on the tree of commit d2558fe, with MESD at 150 fingers. The rail benches then limited the step to
+0.5 ns, where they now take 2 ns; both read the rail peaks the same (3.7115 V and 5.8047 V at ss_hot, run by
+ngspice alone on the same decks).
 
 | row | limit | worst | corner |
 |-----|-------|-------|--------|
-| clamp_leakage | 1 uA | 0.535 uA | ff_hot, 3.6 V |
-| rail_peak_hbm | 6.5 V | 3.64 V | ss_hot |
-| rail_peak_hbm_reverse | 6.5 V | 1.48 V | ss_cold |
+| clamp_leakage | 1 uA | 0.853 uA | ff_hot, 3.6 V |
+| rail_peak_hbm | 6.5 V | 3.71 V | ss_hot |
+| rail_peak_hbm_reverse | 6.5 V | 1.32 V | ss_cold |
 | hbm_source_short | 1.3067 to 1.36 A | 1.3223 A | tt |
 | hbm_source_rise | 1.8 to 2.2 ns | 1.999 ns | tt |
-| droop_fast_power_on | 10 % | 1.67 % | ff_hot |
-| droop_fast_power_on_mismatch | 10 % | 1.40 % | tt, sample 19 of 20 |
-| slow_power_on_current | 1 uA | 0.559 uA | ff_hot |
-| release_after_zap | 1 uA | 0.539 uA | ff_hot |
-| rail_peak_200ps (stretch) | 6.5 V | 6.00 V | ss_hot |
+| droop_fast_power_on | 10 % | 5.52 % | ff_hot |
+| droop_fast_power_on_mismatch | 10 % | 1.99 % | tt, sample 20 of 20 |
+| slow_power_on_current | 1 uA | 0.886 uA | ff_hot |
+| release_after_zap | 1 uA | 0.857 uA | ff_hot |
+| rail_peak_200ps (stretch) | 6.5 V | 5.80 V | ss_hot |
 | hbm_source_rise_200ps | 0.18 to 0.22 ns | 0.200 ns | tt |
 
-The schematic read a rail peak of 3.32 V and a droop of 0.89 % at the same corners (doc/study_triggers.md).
-The extracted rail peaks 0.32 V higher, near 0.6 ns, while MESD's gate is still rising. At that peak the
-extracted gate stands at 1.50 V where the schematic's stood at 1.59 V (`python -m
-agave_guard.analysis.rail_waves hbm_rail` on both netlists, during the same change). The gate net carries
-354 fF of extracted capacitance to the substrate, which divides the coupling through CC. The leakage and the
-currents after the power-on and the zap are mostly MESD's own subthreshold current at 125 C and 3.6 V.
+With 89 fingers the same rows read 0.535 uA of leakage, a 3.64 V rail peak and a 1.67 % droop (CI run of
+commit 368d4b8). The wider MESD leaks about 0.052 uA more for each ten fingers at 125 C and 3.6 V, which
+moves the leakage, slow power-on and release rows toward 1 uA, and its larger gate-drain capacitance lifts
+the gate more on the fast power-on. The leakage and the currents after the power-on and the zap are mostly
+MESD's own subthreshold current.
 
 ## 6. Extraction
 
@@ -141,8 +148,8 @@ Magic extracts no kit ESD diode, so the cell signs off on the project's own extr
 `python -m agave_guard.extract rail_clamp --grid 0.5`). The inner nets carry the schematic's names, matched
 by the devices on each net, a pass at a time from the labelled ports inwards, so the inner nodes of RH are
 named from its ends. The table gives the main rows of the comparison with Magic (`--compare`, run on the
-tree committed as 4a5b8fd). Every judged row agrees within 4.5 %, and tests/test_rail_clamp_extract.py holds
-them within 10 %.
+tree committed as 4a5b8fd, with MESD at 89 fingers). Every judged row agreed within 4.5 %, and
+tests/test_rail_clamp_extract.py holds the present cell's rows within 10 %.
 
 | net | part | own | Magic | difference |
 |-----|------|-----|-------|------------|
@@ -166,7 +173,7 @@ port, as a reduced mesh of the layout at the ITF's typical values. MESD's finger
 that each finger sees its own path. An inner net keeps a node of its own name at its most central device
 node, which holds its capacitance, so that a deck reaches it by name (leak_clamp.sp sets v(xlow.gate)). The
 mesh pitch is 0.5 um here, where the other cells use 0.25 um. In a run of the extraction at both pitches
-during the change that became commit 4a5b8fd, the drain and source straps read 35.52 and 35.28 mOhm at 0.25
+during the change that became commit 4a5b8fd (MESD at 89 fingers), the drain and source straps read 35.52 and 35.28 mOhm at 0.25
 um against 35.49 and 35.16 mOhm at 0.5 um, and the extraction took 147 s against 55 s on one core.
 
 ## 7. Planted faults
@@ -175,28 +182,29 @@ The two faults of the specification are [[fault]] entries of `signoff/rail_clamp
 the sizes that the schematic, the layout and the extraction all read, and its build (`make clamp`) remakes
 the three.
 
-The figures are from the CI run of commit 368d4b8.
+The figures are from the signoff run on the tree of commit d2558fe.
 
 | fault | patch | row | figure on the patched copy | result |
 |-------|-------|-----|----------------------------|--------|
-| trigger capacitor ten times larger | trigger_cap_x10_sizes (CD 12 x 12 um to 37.95 x 37.95 um) | droop_fast_power_on | 76.5 % at ff_hot | caught |
-| clamp nMOS at half width | mesd_half_sizes (44 of 89 fingers) | rail_peak_hbm | 4.38 V at ss_hot | not caught, listed |
+| trigger capacitor ten times larger | trigger_cap_x10_sizes (CD 12 x 12 um to 37.95 x 37.95 um) | droop_fast_power_on | 78.7 % at ff_hot | caught |
+| clamp nMOS at half width | mesd_half_sizes (75 of 150 fingers) | rail_peak_hbm | 3.70 V at ss_hot | not caught, listed |
 
-MESD is sized for the pad budget, about twice the width the rail row needs, so its half width still holds
-the rail under 6.5 V. The entry stays in and is listed in signoff/pending (rail_clamp:faults:mesd_half). The
+MESD is sized for the pad peaks, several times the width the rail row needs, so its half width still holds
+the rail under 6.5 V. The half-width copy even reads 10 mV lower than the whole clamp, because its smaller
+gate rises sooner. The entry stays in and is listed in signoff/pending (rail_clamp:faults:mesd_half). The
 clamp is never narrowed for the fault. The same patch is a second [[fault]] on io_guard, whose PS row it
-flips at schematic level (10.74 V at ss_hot in the same run).
+flips on the extracted layout (10.18 V at ss_hot, doc/io_guard.md, section 8).
 
 ## 8. Waveforms
 
 The pictures below are `make figures` (`python -m agave_guard.analysis.rail_waves`), on the extracted
-netlist written during the change that became commit 4a5b8fd. The fast power-on at tt reads a droop of 1.39
-% both from the bench and from the waveform read in Python. The gate couples up to about 0.6 V during the 25
+netlist of the tree of commit d2558fe. The fast power-on at tt reads a droop of 1.99 % both from the bench
+and from the waveform read in Python. The gate couples up to about 0.6 V during the 25
 ns ramp and falls back as the driver settles.
 
 ![fast power-on at tt](rail_clamp_power_on.png)
 
-On the 2 kV zap at ss_hot the rail peaks at 3.64 V near 0.6 ns, while the gate is still rising. From about 3
+On the 2 kV zap at ss_hot the rail peaks at 3.71 V near 0.6 ns, while the gate is still rising. From about 3
 ns the gate follows the rail, and both decay with the source's charge.
 
 ![2 kV HBM at ss_hot](rail_clamp_hbm.png)
@@ -206,4 +214,4 @@ ns the gate follows the rail, and both decay with the source's charge.
 - The corner sweep outside CI (brief:corner_sweep) has not run on this cell.
 - The symbol, LEF abstract, Verilog-A model and Hdl21 block generator (brief:view_symbols, brief:view_lef,
   brief:view_veriloga, brief:hdl21_generators) are not built.
-- io_guard, which places this cell beside pad_guard, is not laid out.
+- io_guard places this cell beside pad_guard (doc/io_guard.md).
