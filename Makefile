@@ -63,11 +63,14 @@ build/.gds.done: $(VENV)/.done $(SOURCES)
 ESD_CELLS = $(shell $(PY) -c 'from agave_guard.sizing import primitives; print(*primitives.ESD_ARRAYS)')
 
 extract: build/.extract.done
+# the two large blocks run beside the rest, each failure stopping the target
 build/.extract.done: build/.gds.done build/.netlists.done
-	@set -e; for cell in $(ESD_CELLS); do $(PY) -m agave_guard.extract $$cell; done
-	$(PY) -m agave_guard.extract pad_guard --schematic cells/pad_guard_esd.spice
-	$(PY) -m agave_guard.extract rail_clamp --schematic cells/rail_clamp_rc_hold.spice --grid 0.5
-	$(PY) -m agave_guard.extract io_guard --schematic cells/io_guard_esd_rc_hold.spice --grid 0.5
+	@set -e; \
+	$(PY) -m agave_guard.extract io_guard --schematic cells/io_guard_esd_rc_hold.spice --grid 0.5 & io=$$!; \
+	$(PY) -m agave_guard.extract rail_clamp --schematic cells/rail_clamp_rc_hold.spice --grid 0.5 & rail=$$!; \
+	for cell in $(ESD_CELLS); do $(PY) -m agave_guard.extract $$cell; done; \
+	$(PY) -m agave_guard.extract pad_guard --schematic cells/pad_guard_esd.spice; \
+	wait $$rail; wait $$io
 	@touch $@
 
 # the rail clamp's views alone, which its planted faults rebuild
@@ -148,7 +151,7 @@ study: gds netlists extract
 	$(PY) -m agave_guard.analysis.clamp_bound > build/study/clamp_bound.txt && cat build/study/clamp_bound.txt
 	$(PY) -m agave_guard.analysis.admittance --folder build/study/admittance --plot build/study/admittance_r.png \
 	    > build/study/admittance.txt && cat build/study/admittance.txt
-	@set -e; for variant in $(TRIGGERS_TEST) $(TRIGGERS_STUDY); do \
+	@set -e; for variant in $(TRIGGERS_STUDY); do \
 	    signoff run signoff/clamp_triggers.toml -D variant=$$variant > build/study/clamp_triggers-$$variant.txt ; \
 	    tail -n 1 build/study/clamp_triggers-$$variant.txt | tee -a build/study/verdicts.txt; done
 	$(PY) -m agave_guard.analysis.triggers --folder build/study/triggers > build/study/triggers.txt \
