@@ -536,3 +536,23 @@ in a copy of the tree. The rows below give what it found and what was done.
      - The limit is the plan's own share of the 300 mV path budget, which still binds. Counted with the
        TopVia2 banks the straps exceed both, which is a listed miss.
      - tests/test_pad_strap_banks.py; doc/pad_guard.md, section 4.2.
+
+9. Report on the datasheets
+===========================
+
+A report on the datasheets found that they did not state the rail load behind the rail and pad rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A few nanofarads on VDD slow the zap's edge, so the clamp does not fire and the rail rises past 6.5 V.
+     - high
+     - Stated in the datasheets only.
+     - doc/rail_clamp.md, sections 1 and 5; doc/io_guard.md, section 5.

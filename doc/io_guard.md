@@ -99,9 +99,12 @@ commit d2558fe.
 | area_both_blocks (stretch) | 30000 um2 | 63223 um2 | | | | |
 
 The pad benches (benches/hbm_ps.sp and the three others) run a 3 us window from 0 V, so the one-shot's hold
-covers the whole discharge, with the step limited to 2 ns. The pad rows of the input cell and the clamp
-rows of the rail clamp hold on their own cells: pad capacitance 260.4 fF at 1 GHz and 292.0 fF at 1 MHz
-(ss_hot), pad leakage 0.011 nA (ff_hot), and clamp leakage 0.853 uA at ff_hot and 3.6 V.
+covers the whole discharge, with the step limited to 2 ns. The pad and rail rows hold with no capacitance
+on VDD beyond the cells' own. Decoupling on VDD slows the zap's edge under the clamp's 1.1 ns detector, and
+with a few nanofarads on VDD the clamp does not fire and the rail rises past the 6.5 V row
+(doc/rail_clamp.md, section 1). The pad rows of the input cell and the clamp rows of the rail clamp hold on
+their own cells: pad capacitance 260.4 fF at 1 GHz and 292.0 fF at 1 MHz (ss_hot), pad leakage 0.011 nA
+(ff_hot), and clamp leakage 0.853 uA at ff_hot and 3.6 V.
 
 The area row is a stretch row and is missed. The two blocks alone take 53822 um2 of rectangles, and MESD
 at 7500 um takes most of the clamp.

@@ -43,7 +43,9 @@ The devices keep the thesis's names. Every instance is repeated, and no subcircu
 
 The kit's LVS deck extracts D_N2 as idiodevss_4kv, for which the kit has no model.
 `benches/lib/idiodevss.lib` composes it from the kit's diodevss junction at the diodevss_4kv area and
-perimeter and the kit's isolbox at the drawn 14.32 x 37.05 um (doc/study_pad.md, section 3).
+perimeter and the kit's isolbox at the drawn 14.32 x 37.05 um (doc/study_pad.md, section 3). With this
+model a powered DC operating point of the cell, with PAD held by a source, can settle in ngspice on a false
+solution with Y below VSS and milliamperes flowing into VDD. A node-set of X to VDD and Y to VSS avoids it.
 
 ## 4. Layout
 
@@ -213,12 +215,12 @@ a copy with every wiring resistor halved to a failing ratio (0.54 on its stand-i
 PS and ND keep 35 mV and 14 mV under 10 V with the gate at the drain. The same study runs PS and ND at
 ss_hot once more with the chosen trigger (rc_hold) in place of the gate at the drain, for the record. The
 schematic copy reads PS 9.600 V and ND 9.538 V, and the copy with this cell extracted PS 10.060 V and ND
-10.081 V, over the 10 V row. The io_guard routes between this cell and the clamp are not drawn either.
-io_guard as it stands therefore misses PS and ND, and its pad-peak rows stay pending with these figures.
-The plan's next step is a wider MESD inside the clamp leakage row. A schematic probe with the gate at the
-drain read PS 9.09 V with 6000 um against 9.45 V with 4450 um at ss_hot, and 6000 um would leak about
-0.63 uA at ff_hot and 3.6 V by the width ratio, against the 1 uA row with the trigger's share. That change
-goes through the MESD sizing and the trigger study, with the rail clamp's layout.
+10.081 V, over the 10 V row. At the time of this study the io_guard routes between this cell and the
+clamp were not drawn either, so io_guard then missed PS and ND. The next step was a wider MESD inside the
+clamp leakage row. A schematic probe with the gate at the drain read PS 9.09 V with 6000 um against 9.45 V
+with 4450 um at ss_hot, and 6000 um would leak about 0.63 uA at ff_hot and 3.6 V by the width ratio,
+against the 1 uA row with the trigger's share. io_guard now meets PS and ND on its layout, with seven
+backing diodes a side and MESD at 7500 um (doc/io_guard.md, sections 5 and 7).
 
 ## 8. Not built
 

@@ -10,6 +10,10 @@ MESD's gate at the rail through three inverters, so the clamp stays on until the
 spent. A 100 kOhm rppd holds the gate low at rest. A kit diodevss_4kv (D_REV) conducts from VSS to VDD on
 the reverse zap.
 
+The detector tells a zap from a power-on by the rail's edge alone. Decoupling on VDD slows the zap's edge
+under the detector, and with a few nanofarads on VDD the clamp does not fire and the rail rises past the
+6.5 V row. The rows of section 5 hold with no capacitance on VDD beyond the cell's own.
+
 The width of MESD is set by the pad peaks of the extracted io_guard (doc/io_guard.md, section 7), not by
 the rail row. The layout is drawn by `agave_guard/blocks/rail_clamp.py` (`make gds`) from the sizes in
 `agave_guard/sizing/rc_triggers.py` and `agave_guard/sizing/pad.py`. The schematic is
@@ -118,7 +122,8 @@ matches with the kit's KLayout deck, pex takes the own extracted netlist, and ev
 five locked corners and the 20 mismatch samples. The table gives each row's worst figure from the signoff
 run on the tree of commit d2558fe, with MESD at 150 fingers. The rail benches then limited the step to
 0.5 ns, where they now take 2 ns; both read the rail peaks the same (3.7115 V and 5.8047 V at ss_hot, run by
-ngspice alone on the same decks).
+ngspice alone on the same decks). The benches hold no capacitance on VDD beyond the cell's own, and with a
+few nanofarads of decoupling on VDD the clamp does not fire and the rail rises past 6.5 V (section 1).
 
 | row | limit | worst | corner |
 |-----|-------|-------|--------|
