@@ -556,3 +556,72 @@ A report on the datasheets found that they did not state the rail load behind th
      - high
      - Stated in the datasheets only.
      - doc/rail_clamp.md, sections 1 and 5; doc/io_guard.md, section 5.
+
+10. Report on TM2.bR and LU.b
+=============================
+
+A run of commit 6edf3fa on a clean checkout found TopMetal2 spaces under the 5 um of the kit's rule TM2.bR
+in all three blocks, and N+ Activ of MESD beyond the 20 um of its latch-up rule LU.b, which the sign-off's
+DRC here does not report. Rows L1 to L3 are those findings. The fix went to one helper session that had only
+the requirements and the change. It worked the cases of rows L4 to L8 with probes on the drawn layouts and
+the kit's single DRC tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - pad_guard's TopMetal2 straps over the backing rows stood 2 and 3 um apart along the rows' 137 um, in
+       pad_guard and again in io_guard.
+     - high
+     - Each strap is drawn inside its TopMetal1 band so that neighbours stand 5 um apart, within a row and
+       across the two rows.
+     - tests/test_layout_rules.py; tests/test_pad_layout.py; doc/pad_guard.md, section 4.2.
+   * - L2
+     - MESD's VSS and VDD towers stood 2.2 um apart over 106 um, and io_guard's VDD risers 2 um apart over
+       50.35 um.
+     - high
+     - The towers stand 5 um apart, and io_guard's risers are drawn back to 5 um apart.
+     - tests/test_layout_rules.py; doc/rail_clamp.md, section 4.1; doc/io_guard.md, section 4.2.
+   * - L3
+     - The middle of MESD's 50 um fingers, one PCell of 150 fingers in its ring, lay about 27 um from a tie.
+     - high
+     - MESD is drawn as four PCells of at most 38 fingers with a substrate tie column between each two.
+       The schematic keeps one device of 150 fingers, which the kit's LVS deck matches.
+     - tests/test_layout_rules.py; doc/rail_clamp.md, section 4.1.
+   * - L4
+     - The TM2.bR measurement judged a space pair by the midpoints of its edges, so a line 6 um wide for
+       52 um at its end, beside another line 3 um away, passed.
+     - medium
+     - A pair counts where the boundary of a part wider than 5 um runs more than 50 um along it.
+     - tests/test_layout_rules.py, test_wide_space_counts_the_wide_part_of_a_line.
+   * - L5
+     - The LU.b measurement grew the ties with square corners, so N+ Activ 24 um from a tie on a diagonal
+       passed.
+     - medium
+     - The ties are grown by a 64-gon inside the 20 um circle.
+     - tests/test_layout_rules.py, test_tie_space_is_round_at_a_corner.
+   * - L6
+     - pad_guard's X and Y hand drops counted their TopMetal2 as tall as the TopMetal1 band, where the drawn
+       straps are 1.7 and 2.7 um less. X read 51.7 mV where the drawn strap gives 55.3 mV.
+     - low
+     - The hand figure takes the drawn strap's height. Every strap stays under 60 mV and each path under
+       300 mV.
+     - tests/test_pad_layout.py, test_inner_straps_count_the_drawn_topmetal2.
+   * - L7
+     - With the half-width fault's 75 fingers, the VSS bus's strip lands 0.2 um off a tower piece's edge
+       and leaves a TopMetal2 notch of 1.8 um, under TM2.b's 2 um. The tree before this change had one of
+       1.71 um on the same copy. The design's 150 fingers have none.
+     - low
+     - Not fixed. The fault's copy is simulated for its rows, and its layout is not signed off.
+     - A listed miss of tests/test_layout_rules.py.
+   * - L8
+     - io_guard's VSS risers are also drawn back to 5 um apart, though they run only 28 um.
+     - low
+     - Kept, so that every riser keeps one space. The VSS join's hand drop stays at 4.6 mV.
+     - doc/io_guard.md, section 4.2.

@@ -178,6 +178,27 @@ def test_tm2_nets_keep_their_spacing():
             assert (regions[a].sized(space - 1) & regions[b]).is_empty(), f"{a} and {b}"
 
 
+@pytest.mark.parametrize("net, row", [("X", "d_n1"), ("Y", "d_p2")])
+def test_inner_straps_count_the_drawn_topmetal2(net, row):
+    _, _, found = _drawn()
+    band = getattr(found, row).pin("PAD")
+    drawn = max(box[3] - box[1] for box in found.tm2[net] if box[0] <= band[0] + 1e-6 and box[2] >= band[2] - 1e-6)
+    (strap,) = [strap for strap in found.straps if strap.name == net]
+    along = dict(strap.parts[-1].widths)
+    assert along["TopMetal2"] == pytest.approx(drawn)
+    assert along["TopMetal2"] < band[3] - band[1]
+
+
+def test_rows_straps_keep_the_wide_line_space():
+    _, _, found = _drawn()
+    bands = sorted((box for row in (found.d_n1, found.d_p2) for box in pad_guard._bands(row)), key=lambda b: b[1])
+    straps = [max((box for net in found.tm2 for box in found.tm2[net]
+                   if box[0] <= band[0] + 1e-6 and box[2] >= band[2] - 1e-6 and box[1] < band[3] and box[3] > band[1]),
+                  key=lambda box: box[3] - box[1]) for band in bands]
+    for low, high in zip(straps, straps[1:]):
+        assert high[1] - low[3] >= pad_floor.TM2_WIDE_SPACE - 1e-6, (low, high)
+
+
 def test_every_net_has_top_vias():
     _, _, found = _drawn()
     assert set(found.tv2) == {"PAD", "X", "Y", "VDD", "VSS"}

@@ -13,7 +13,6 @@ from agave_guard.layout import draw
 from agave_guard.sizing import clamp, io_floor, pad_floor, pin_banks
 
 R_SHEET = 0.088
-INSET   = (pad_floor.TM2_SPACE - pad_floor.TM1_SPACE) / 2     # a band's TopMetal2 strap inside its edge
 
 
 @pytest.fixture(scope="module")
@@ -77,7 +76,10 @@ def test_bands_hold_the_lattice_of_their_straps(pad_found):
     for row in (pad_found.d_n1, pad_found.d_p2):
         for role in ("PAD", row.comb_role):
             band = row.pin(role)
-            expected = pin_banks.via_count(width(band), height(band) - INSET)
+            over = max(min(box[3], band[3]) - max(box[1], band[1]) for box in pad_found.tm2[row.array.net(role)]
+                       if box[0] <= band[0] + 1e-6 and box[2] >= band[2] - 1e-6)
+            assert over < height(band)
+            expected = pin_banks.via_count(width(band), round(over, 3))
             assert io_wiring.pin_vias(vias, row, role) == expected
 
 
@@ -176,10 +178,9 @@ def test_the_worst_branch_bank_takes_its_side():
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="with each pin's TopVia2 bank counted, the input cell misses its own planning limits at "
-                          "its shares of 1.333 A: X drops 100.5 mV (54.3 mV in D_P1_0's 18-via bank alone), PAD_P "
-                          "62.6 mV and Y 61.6 mV against STRAP_DROP_V 60 mV, and the PS path 344 mV against "
-                          "PATH_DROP_V 300 mV (339 mV with the planned array straps, 370 mV with the combs' spines "
-                          "counted too); ND keeps 284 mV (319 mV with the spines)")
+                          "its shares of 1.333 A: X drops 112.5 mV (54.3 mV in D_P1_0's 18-via bank alone), PAD_P "
+                          "62.6 mV and Y 77.4 mV against STRAP_DROP_V 60 mV, and the PS path 355 mV against "
+                          "PATH_DROP_V 300 mV; ND keeps 297 mV")
 def test_banked_straps_keep_the_planning_limits(pad_found):
     found = drops(io_wiring.banked_straps(pad_found))
     over = {name: round(drop * 1e3, 1) for name, drop in found.items() if drop > pad_floor.STRAP_DROP_V}

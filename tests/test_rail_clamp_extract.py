@@ -2,6 +2,7 @@
 # test_rail_clamp_extract.py : rail_clamp's own extraction and MESD straps
 # =============================================================================
 
+import re
 from collections import Counter
 from pathlib import Path
 
@@ -138,7 +139,7 @@ def test_check_bounds_in_both_senses(ratio, passes):
 
 def test_netlist_without_mesd_fails(built, tmp_path):
     _, extracted = built
-    rename = lambda line: line.replace(" gate ", " gate_lost ") if line.startswith("X") else line
+    rename = lambda line: re.sub(r" gate(_\w+)? ", r" lost\1 ", line) if line.startswith("X") else line
     with pytest.raises(ExtractionError, match="no MESD finger"):
         clamp_layout.strap_figures(_copy(extracted, tmp_path, rename))
 

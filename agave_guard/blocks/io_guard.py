@@ -3,6 +3,7 @@
 # =============================================================================
 
 import argparse
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -63,6 +64,21 @@ def _placement(pad_top, pad_found, rail_top, rail_found):
     return (_snap(dx), _snap(dy))
 
 
+def _spread(boxes, space=pad_floor.TM2_WIDE_SPACE):
+    """Risers side by side, each pair's facing edges drawn back until they stand space apart.
+
+    The risers run from the input cell's buses to the towers, near TM2.bR's
+    run, so they keep its space rather than the towers' piece gap.
+    """
+    found = [list(box) for box in sorted(boxes)]
+    for a, b in zip(found, found[1:]):
+        short = space - (b[0] - a[2])
+        if short > 1e-9:
+            half = math.ceil(round(short / 2 / draw.GRID, 6)) * draw.GRID
+            a[2], b[0] = round(a[2] - half, 3), round(b[0] + half, 3)
+    return [tuple(box) for box in found]
+
+
 def _stacked(boxes):
     return tuple((layer, _width(box)) for layer in (TM2, TM1) for box in boxes)
 
@@ -79,7 +95,7 @@ def _joins(found):
     vss_tower = rail_found.towers["VSS"]
     vss = [(max(x1, bus_left), vss_bus[1], x2, vss_tower[1] + overlap)
            for x1, _, x2, _ in rail_clamp._tower_pieces(rail_found, "VSS")]
-    vss = [box for box in vss if _width(box) >= pad_floor.TM2_WIDTH]
+    vss = [box for box in _spread(vss) if _width(box) >= pad_floor.TM2_WIDTH]
     if not vss or max(box[2] for box in vss) > vss_bus[2] + 1e-6:
         raise ValueError("the VSS risers find no room over the input cell's VSS bus")
 
@@ -90,7 +106,7 @@ def _joins(found):
     if pieces[0][0] - vss_bus[2] < io_floor.RISER_GAP - 1e-6:
         raise ValueError("the VDD risers come nearer than TM2.b to the VSS risers")
     extension = (vdd_bus[2] - overlap, vdd_bus[1], vdd_tower[2], vdd_bus[3])
-    vdd = [(x1, vdd_bus[1], x2, vdd_tower[1] + overlap) for x1, _, x2, _ in pieces]
+    vdd = _spread([(x1, vdd_bus[1], x2, vdd_tower[1] + overlap) for x1, _, x2, _ in pieces])
     found.tm2 = {"VSS": vss, "VDD": [extension] + vdd}
 
     # TopMetal1 under the risers, clear of the input cell and the towers' vias

@@ -267,7 +267,19 @@ def _bands(row):
 
 def _route(found, x_rows, track, right, gap):
     """PAD bus, X and Y straps, rail straps and pins, and the well track on Metal3."""
-    inset = (pad_floor.TM2_SPACE - gap) / 2
+    # the straps run the rows' length, far over TM2.bR's run, so each keeps
+    # TM2.bR's space from the strap beside it in its row and across the rows
+    inset = (pad_floor.TM2_WIDE_SPACE - gap) / 2
+    row_up, row_down = sorted((found.d_n1, found.d_p2), key=lambda row: row.ring[1], reverse=True)
+    between = min(box[1] for box in _bands(row_up)) - max(box[3] for box in _bands(row_down))
+    across = max(0.0, (pad_floor.TM2_WIDE_SPACE - between) / 2)
+
+    def insets(row, box, other):
+        """Bottom and top inset of a strap over the band box, whose row's other band is other."""
+        bottom = inset if box[1] > other[1] else (across if row is row_up else 0.0)
+        top = inset if box[1] < other[1] else (across if row is row_down else 0.0)
+        return {"bottom": bottom, "top": top}
+
     tm2 = {net: [] for net in ("PAD", "X", "Y", "VDD", "VSS")}
     metal3 = {"VDD": []}
     column = found.front_n[::-1] + found.front_p           # bottom to top
@@ -293,7 +305,7 @@ def _route(found, x_rows, track, right, gap):
             pa, pb = a.pin(a.comb_role), b.pin(b.comb_role)
             low, high = (pa, pb) if pa[1] < pb[1] else (pb, pa)
             tm2[net].append((min(pa[0], pb[0]), low[3], reach, high[1]))
-        strap = _inset(band, bottom=inset if band[1] > rail[1] else 0.0, top=inset if band[1] < rail[1] else 0.0)
+        strap = _inset(band, **insets(row, band, rail))
         nearest = side[0].pin(side[0].comb_role)
         y1, y2 = max(strap[1], nearest[1]), min(strap[3], nearest[3])
         tm2[net].append((nearest[0], y1, right, y2))
@@ -301,7 +313,7 @@ def _route(found, x_rows, track, right, gap):
 
         # the rail band to its pin at the right edge
         rail_net = row.comb_net
-        rail_strap = _inset(rail, bottom=inset if rail[1] > band[1] else 0.0, top=inset if rail[1] < band[1] else 0.0)
+        rail_strap = _inset(rail, **insets(row, rail, band))
         tm2[rail_net].append((rail_strap[0], rail_strap[1], right, rail_strap[3]))
         found.pins[rail_net] = (right - pad_floor.PIN_LENGTH, rail_strap[1], right, rail_strap[3])
 
@@ -427,11 +439,13 @@ def straps(found):
     result = [pad_p, pad_n]
     for name, side, row in (("X", found.front_p, found.d_n1), ("Y", found.front_n, found.d_p2)):
         band = row.pin("PAD")
+        drawn = max((box for box in found.tm2[name] if box[0] <= band[0] + 1e-6 and box[2] >= band[2] - 1e-6),
+                    key=_height)
         nearest = side[0].pin(side[0].comb_role)
-        strap = (nearest[0], max(band[1], nearest[1]), band[0], min(band[3], nearest[3]))
+        strap = (nearest[0], max(drawn[1], nearest[1]), band[0], min(drawn[3], nearest[3]))
         cross = pad_floor.Run(round(band[0] - (nearest[0] + nearest[2]) / 2, 3), ((TM2, _height(strap)),),
                               total, 0.0)
-        along = pad_floor.Run(_width(band), ((TM1, _height(band)), (TM2, _height(band))), 0.0, total)
+        along = pad_floor.Run(_width(band), ((TM1, _height(band)), (TM2, _height(drawn))), 0.0, total)
         result.append(pad_floor.Strap(name, name, total, (*_comb_runs(found, side, name, strap), cross, along)))
 
     # rails from the bands to their pins

@@ -52,8 +52,13 @@ CAP_GAP      = 3.00     # cap to cap, over TM1.b 1.64
 GATE_STUB    = 8.00     # MESD gate stub pitch along its gate bar
 GATE_PAD_Y   = (0.18, 0.64)
 GATE_VIA_Y   = (0.30, 0.59)
-HALF_INSET   = 0.60     # MESD half towers off the gap, for TM2.b 2.0
+# MESD's half towers off the gap between the halves: the towers run the
+# fingers' 50 um and the buses beyond them, so they keep TM2.bR's space
+HALF_INSET   = round((pad_floor.TM2_WIDE_SPACE - primitives.HALF_GAP) / 2, 3)
 PIN_SIDE     = 4.00
+# MESD's fingers between substrate tie columns: a group of 38 spans 32 um,
+# so no part of its N+ Activ lies 18 um or more from a tie (LU.b: 20 um)
+TIE_FINGERS  = 38
 WELL_JUMP    = 0.50     # Metal3 overlap of the well strip's jumper
 REV_SHIFT    = 8.00     # D_REV's mirror axis right of the VSS tower
 BANK_GAP     = 2.00
@@ -92,11 +97,11 @@ def mesd_array():
 
 
 def mesd_part(layout):
-    """MESD in its substrate ring, gate stubs up from its gate bar."""
+    """MESD in its substrate ring, with tie columns between its finger groups, gate stubs up from its gate bar."""
     cell = layout.create_cell(f"{CELL}_mesd")
     canvas = draw.Canvas(layout, cell)
     array = mesd_array()
-    terminals, outline = mos_array.draw_device(canvas, array)
+    terminals, outline = mos_array.draw_device(canvas, array, tie_fingers=TIE_FINGERS)
     c = mos_array.RING_CLEARANCE
     ring = rings.draw_ring(canvas, (outline[0] - c, outline[1] - c, outline[2] + c, outline[3] + c), "p")
     edge = ring.outer[3]

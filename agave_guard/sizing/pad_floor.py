@@ -11,6 +11,7 @@ from agave_guard.sizing import clamp, esd_cards
 # Design rules of the top metals (SG13G2 layout rules)
 TM2_WIDTH       = 2.00    # TM2.a
 TM2_SPACE       = 2.00    # TM2.b
+TM2_WIDE_SPACE  = 5.00    # TM2.bR, beside a line wider than 5 um over a run of more than 50 um
 TV2_SIZE        = 0.90    # TV2.a
 TV2_SPACE       = 1.06    # TV2.b
 TV2_ENCLOSURE   = 0.50    # TV2.c and TV2.d
@@ -25,9 +26,9 @@ PORT_OVERLAP    = 1.00    # um, a bridge reaches this far into each pin it joins
 
 # Limits the layout's plan is held to. The chosen clamp leaves PS 0.45 V under
 # 10 V on the schematic and MESD's straps take 0.09 V of it, so the cell's
-# straps keep to 0.30 V and leave the rest to the diodes' own metal. A row of
-# seven backing diodes carries X 51.7 mV along its band, so each strap may take
-# 0.06 V, and the path limit binds.
+# straps keep to 0.30 V and leave the rest to the diodes' own metal. With rows
+# of seven backing diodes and the straps 5 um apart (TM2.bR) the X strap drops
+# 55.3 mV, so each strap may take 0.06 V, and the path limit binds.
 STRAP_DROP_V    = 0.06    # each strap at its share of 1.333 A
 PATH_DROP_V     = 0.30    # the PS or ND path's straps in all
 

@@ -81,3 +81,11 @@ circle.
 `signoff/clamp_triggers.toml` (doc/study_triggers.md). `io_guard`, the two blocks placed together, is
 laid out and signed off on its own extraction (doc/io_guard.md), and its backing diodes and MESD's width
 were chosen there from recorded attempts. `signoff/pending` lists what is open.
+
+## 4. Known issues
+
+The sign-off's DRC on this machine does not report two rules of the kit's layout rules, TM2.bR (a
+TopMetal2 space of 5 um beside a line wider than 5 um over a run of more than 50 um) and LU.b (every part
+of N+ Activ outside NWell within 20 um of a substrate tie). `tests/test_layout_rules.py` measures both on
+the three blocks as `make gds` draws them, and all three meet both. A miss of either would be listed here
+under its sign-off name (such as `io_guard-esd:drc:io_guard/LU.b`), not in `signoff/pending`.
