@@ -22,8 +22,8 @@ The cell has the three ports below, each labelled on TopMetal2 in the top cell.
 | port | function | pin |
 |------|----------|-----|
 | PAD | the protected pad | 11.25 x 3.0 um on the input cell's PAD bus, left edge |
-| VDD | 3.3 V rail | 61.4 x 4.0 um at the foot of MESD's VDD tower |
-| VSS | ground and substrate | 61.4 x 4.0 um at the foot of MESD's VSS tower |
+| VDD | 3.3 V rail | 65.0 x 4.0 um at the foot of MESD's VDD tower |
+| VSS | ground and substrate | 65.0 x 4.0 um at the foot of MESD's VSS tower |
 
 The rail pins are the clamp's own pins. A pad ring's supply rails join the cell there or anywhere along the
 clamp's TopMetal2 buses.
@@ -40,13 +40,13 @@ is repeated, and no subcircuit carries m=.
 | D_N2 | idiodevss_4kv (diodevss_4kv in an isolbox ring) | 1 |
 | D_P2 | diodevss_4kv | 7 |
 | R_P, R_N | rppd 1 x 3.6 um (1 kOhm) | 1 each |
-| MESD | sg13_hv_nmos 50 / 0.45 um | 150 fingers |
+| MESD | sg13_hv_nmos 50 / 0.45 um | 150 fingers, in four PCells |
 | trigger and D_REV | rail_clamp's rc_hold trigger and its diodevss_4kv | as in doc/rail_clamp.md |
 
 ## 4. Layout
 
-The cell is 236.3 x 267.6 um (63223 um2, signoff's area figure). The input cell takes 20584 um2 and the
-clamp 33238 um2 of it. The picture below is `make figures`.
+The cell is 242.7 x 267.6 um (64938 um2, signoff's area figure in the signoff run on the tree of commit
+81f5b47). The input cell takes 20584 um2 and the clamp 34683 um2 of it. The picture below is `make figures`.
 
 ![io_guard](io_guard.png)
 
@@ -62,9 +62,11 @@ the input cell's left edge.
 VSS rises straight from the input cell's VSS bus into the foot of MESD's VSS tower, one TopMetal2 riser over
 each of the tower's pieces, clipped to the bus. VDD leaves the input cell past the end of its VDD bus,
 carried on TopMetal2 beyond the input cell's edge, and rises into the foot of MESD's VDD tower, one riser
-over each of the tower's pieces. Every riser is no wider than 29 um, under the kit's 30 um slit rule, and
-the VDD risers keep 2.2 um from the VSS risers. Each riser has TopMetal1 under it where it is clear of the
-input cell and of the towers' own vias, joined by a TopVia2 lattice (81 vias on VSS, 918 on VDD).
+over each of the tower's pieces. Every riser is no wider than 29 um, under the kit's 30 um slit rule. The
+VDD risers run about 50 um from the VDD bus to the tower, so the risers stand 5 um apart, from each other
+and the VDD risers from the VSS risers, the space that the kit's rule TM2.bR asks of TopMetal2 lines wider
+than 5 um beside each other over more than 50 um. Each riser has TopMetal1 under it where it is clear of the
+input cell and of the towers' own vias, joined by a TopVia2 lattice (78 vias on VSS, 858 on VDD).
 
 The joins are sized in `agave_guard/sizing/io_floor.py` with hand drops at the full HBM current of
 1.333 A, each held to 60 mV like the input cell's straps. The VDD join lies on the PS path and the VSS join
@@ -73,7 +75,7 @@ on the ND path.
 | join | hand resistance | drop at 1.333 A |
 |------|-----------------|-----------------|
 | VSS | 3.4 mOhm | 4.6 mV |
-| VDD | 28.9 mOhm | 38.6 mV |
+| VDD | 36.2 mOhm | 48.3 mV |
 
 ### 4.3 Rings
 
@@ -86,27 +88,28 @@ which the check refuses.
 `signoff run signoff/io_guard.toml` signs the cell off on its own extraction at the five locked corners.
 DRC is clean in the kit's deck (density rules aside), LVS matches with the kit's KLayout deck, and pex takes
 the own extracted netlist. The table gives every row at each corner, from the signoff run on the tree of
-commit d2558fe.
+commit 81f5b47.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |-----|-------|----|--------|---------|--------|---------|
-| pad_peak_ps | 10 V | 8.968 V | 9.366 V | 8.959 V | 9.078 V | 8.678 V |
-| pad_peak_pd | 10 V | 6.914 V | 6.937 V | 6.885 V | 6.937 V | 6.885 V |
-| pad_peak_ns | 10 V | 6.961 V | 7.015 V | 6.914 V | 7.015 V | 6.914 V |
-| pad_peak_nd | 10 V | 9.014 V | 9.446 V | 8.986 V | 9.159 V | 8.707 V |
+| pad_peak_ps | 10 V | 8.986 V | 9.391 V | 8.973 V | 9.103 V | 8.692 V |
+| pad_peak_pd | 10 V | 6.928 V | 6.955 V | 6.896 V | 6.956 V | 6.895 V |
+| pad_peak_ns | 10 V | 6.967 V | 7.024 V | 6.919 V | 7.025 V | 6.919 V |
+| pad_peak_nd | 10 V | 9.026 V | 9.463 V | 8.995 V | 9.175 V | 8.717 V |
 | hbm_source_short | 1.3067 to 1.36 A | 1.3223 A | | | | |
-| hbm_source_rise | 1.8 to 2.2 ns | 1.998 ns | | | | |
-| area_both_blocks (stretch) | 30000 um2 | 63223 um2 | | | | |
+| hbm_source_rise | 1.8 to 2.2 ns | 1.999 ns | | | | |
+| area_both_blocks (stretch) | 30000 um2 | 64938 um2 | | | | |
 
 The pad benches (benches/hbm_ps.sp and the three others) run a 3 us window from 0 V, so the one-shot's hold
 covers the whole discharge, with the step limited to 2 ns. The pad and rail rows hold with no capacitance
 on VDD beyond the cells' own. Decoupling on VDD slows the zap's edge under the clamp's 1.1 ns detector, and
 with a few nanofarads on VDD the clamp does not fire and the rail rises past the 6.5 V row
 (doc/rail_clamp.md, section 1). The pad rows of the input cell and the clamp rows of the rail clamp hold on
-their own cells: pad capacitance 260.4 fF at 1 GHz and 292.0 fF at 1 MHz (ss_hot), pad leakage 0.011 nA
-(ff_hot), and clamp leakage 0.853 uA at ff_hot and 3.6 V.
+their own cells: pad capacitance 260.3 fF at 1 GHz and 292.0 fF at 1 MHz (ss_hot), pad leakage 0.011 nA
+(ss_hot), and clamp leakage 0.853 uA at ff_hot and 3.6 V (the signoff runs of signoff/pad_guard.toml and
+signoff/rail_clamp.toml on the same tree).
 
-The area row is a stretch row and is missed. The two blocks alone take 53822 um2 of rectangles, and MESD
+The area row is a stretch row and is missed. The two blocks alone take 55267 um2 of rectangles, and MESD
 at 7500 um takes most of the clamp.
 
 ## 6. Extraction
@@ -135,35 +138,36 @@ legs below are power-equivalent at each device's share of the current, at 27 C.
 
 | path | leg | extracted | hand | difference |
 |------|-----|-----------|------|------------|
-| PS | PAD, pin to the P-side fronts | 131.9 mOhm | 129.8 mOhm | +1.7 % |
-| PS | X, fronts to D_N1 | 159.4 mOhm | 163.2 mOhm | -2.4 % |
-| PS | VDD, D_N1 to MESD's drains, the VDD join included | 100.9 mOhm | 123.1 mOhm | -18.0 % |
-| PS | VSS, MESD's sources to the VSS pin | 37.6 mOhm | 46.1 mOhm | -18.5 % |
-| ND | VDD, the VDD pin to MESD's drains | 37.3 mOhm | 46.1 mOhm | -19.0 % |
-| ND | VSS, MESD's sources to D_P2, the VSS join included | 69.7 mOhm | 81.0 mOhm | -13.9 % |
-| ND | Y, D_P2 to D_N2 | 180.7 mOhm | 186.4 mOhm | -3.0 % |
-| ND | PAD, D_N2 to the pin | 172.0 mOhm | 165.6 mOhm | +3.9 % |
+| PS | PAD, pin to the P-side fronts | 132.5 mOhm | 129.8 mOhm | +2.1 % |
+| PS | X, fronts to D_N1 | 161.6 mOhm | 165.1 mOhm | -2.1 % |
+| PS | VDD, D_N1 to MESD's drains, the VDD join included | 111.1 mOhm | 133.3 mOhm | -16.7 % |
+| PS | VSS, MESD's sources to the VSS pin | 39.5 mOhm | 46.1 mOhm | -14.2 % |
+| ND | VDD, the VDD pin to MESD's drains | 39.8 mOhm | 46.1 mOhm | -13.6 % |
+| ND | VSS, MESD's sources to D_P2, the VSS join included | 71.7 mOhm | 81.0 mOhm | -11.5 % |
+| ND | Y, D_P2 to D_N2 | 185.3 mOhm | 190.1 mOhm | -2.5 % |
+| ND | PAD, D_N2 to the pin | 173.0 mOhm | 165.6 mOhm | +4.5 % |
 
-The legs that hold MESD's straps lie near the bar. Their hand figure, `hand.strap_resistance`, carries
-the Metal3 bands along the whole array to the Metal4 halves, and at 150 fingers it reads 92.2 mOhm where
-the extraction reads 76.2 mOhm (doc/rail_clamp.md, section 4.2). The figures are the run of `python -m
-agave_guard.analysis.io_wiring` on the tree of commit d2558fe.
+The legs that hold MESD's straps lie furthest from their hand figures, 11 to 17 % under them. Their hand
+figure, `hand.strap_resistance`, carries the Metal3 bands along the whole array to the Metal4 halves, and
+at 150 fingers it reads 92.2 mOhm where the extraction reads 80.5 mOhm (doc/rail_clamp.md, section 4.2).
+The figures are the run of `python -m agave_guard.analysis.io_wiring` in `make study` on the tree of commit
+81f5b47.
 
 The same run holds the rise of PS and ND from the schematic to the extracted netlist against the path
 resistance at 125 C times the peak pad current, within 15 %.
 
 | path | path resistance at 125 C | peak current | R times I | schematic | extracted | rise | ratio |
 |------|--------------------------|--------------|-----------|-----------|-----------|------|-------|
-| PS | 0.578 Ohm | 1.316 A | 0.761 V | 8.666 V | 9.366 V | 0.700 V | 0.92 |
-| ND | 0.619 Ohm | 1.316 A | 0.814 V | 8.692 V | 9.446 V | 0.755 V | 0.93 |
+| PS | 0.598 Ohm | 1.316 A | 0.788 V | 8.666 V | 9.391 V | 0.725 V | 0.92 |
+| ND | 0.632 Ohm | 1.316 A | 0.832 V | 8.692 V | 9.463 V | 0.772 V | 0.93 |
 
 tests/test_io_wiring.py fails a copy with every wiring resistor halved, on every leg and on the rise, and
 fails a hand figure without the pin banks.
 
 The hand figures with the pin banks show that the input cell's straps are weaker than its plan counted.
 The TopVia2 bank under D_P1_0's X pin holds 18 vias (61 mOhm), and with the banks counted the X strap drops
-about 100 mV at its share of the current, against the 60 mV the plan allows each strap, and the PS path's
-straps about 344 mV against 300 mV. tests/test_pad_strap_banks.py holds this as a listed miss. The extracted
+about 112 mV at its share of the current, against the 60 mV the plan allows each strap, and the PS path's
+straps about 355 mV against 300 mV. tests/test_pad_strap_banks.py holds this as a listed miss. The extracted
 netlist holds these resistors, so the pad rows above include them.
 
 ## 7. The PS and ND levers
@@ -181,6 +185,8 @@ those whose PS and ND reach 9.5 V at ss_hot, else the lowest peak.
 The table gives every attempt, from the run of `python -m agave_guard.analysis.io_levers` made during the
 change that became commit d2558fe, whose later edits touch nothing the runs read. PS, ND and the half-width figures are
 at ss_hot, PD and NS at ss_hot, the pad capacitance at ss_hot and 3.3 V, the leakages at ff_hot and 3.6 V.
+The attempts were drawn before MESD's tie columns and the 5 um TopMetal2 spaces (section 4.2), and the
+chosen attempt's figures on the present layout are those of sections 5 and 8.
 
 | attempt | backing | fingers | PS | ND | PD | NS | C 1 GHz | C 1 MHz | pad leak | clamp leak | area | half PS | half ND | PS run |
 |---------|---------|---------|----|----|----|----|---------|---------|----------|------------|------|---------|---------|--------|
@@ -212,14 +218,14 @@ Both faults patch `agave_guard/sizing/pad.py` in a copy of the tree, and their b
 layout, the schematics and the own extraction, on which PS is simulated at the five corners.
 
 The table gives PS on each patched copy at every corner, from the signoff run on the tree of commit
-d2558fe. A fault is caught when a row that passes on the design fails on the copy.
+81f5b47. A fault is caught when a row that passes on the design fails on the copy.
 
 | fault | patch | tt | ss_hot | ss_cold | ff_hot | ff_cold | result |
 |-------|-------|----|--------|---------|--------|---------|--------|
-| pad diodes at a quarter width | pad_quarter_sizes (6 of 17 diodes) | 16.68 V | 17.50 V | 16.44 V | 17.22 V | 16.16 V | caught |
-| clamp nMOS at half width | mesd_half_sizes (75 of 150 fingers) | 9.64 V | 10.18 V | 9.67 V | 9.76 V | 9.25 V | caught at ss_hot |
+| pad diodes at a quarter width | pad_quarter_sizes (6 of 17 diodes) | 16.69 V | 17.52 V | 16.45 V | 17.24 V | 16.17 V | caught |
+| clamp nMOS at half width | mesd_half_sizes (75 of 150 fingers) | 9.65 V | 10.20 V | 9.69 V | 9.78 V | 9.27 V | caught at ss_hot |
 
-The half-width catch rests on ss_hot alone, 0.18 V over the row, as the attempt's half-width figure said.
+The half-width catch rests on ss_hot alone, 0.20 V over the row, as the attempt's half-width figure said.
 The same patch on rail_clamp does not flip its rail row (doc/rail_clamp.md, section 7).
 
 ## 9. PS waveform

@@ -11,8 +11,8 @@ to VDD (PD) and on through the rail clamp to VSS (PS), and a negative zap throug
 through the clamp).
 
 The devices were chosen at schematic level (doc/study_pad.md), and the backing rows were widened from
-five to seven diodes a side on the extracted io_guard (doc/io_guard.md, section 7). Sections 4.2, 4.3, 6 and
-7 give figures of the cell with five a side, from the commits they name; sections 3, 4.1, 4.4 and 5 give
+five to seven diodes a side on the extracted io_guard (doc/io_guard.md, section 7). Sections 4.3, 6 and 7
+give figures of the cell with five a side, from the commits they name; sections 3, 4.1, 4.2, 4.4 and 5 give
 the present cell. The layout is drawn by
 `agave_guard/blocks/pad_guard.py` (`make gds`) from the sizes in `agave_guard/sizing/pad.py`, and its
 straps are sized in `agave_guard/sizing/pad_floor.py`. The schematic is `cells/pad_guard_esd.spice`. The
@@ -25,8 +25,8 @@ The cell has the three ports below, each labelled on TopMetal2 in the top cell.
 | port | function | pin |
 |------|----------|-----|
 | PAD | the protected pad, to the bond pad on the left | 11.25 x 3.0 um at the left edge, between the P-side and N-side fronts |
-| VDD | 3.3 V rail, to the rail clamp | 4.0 x 17.5 um at the right edge, upper row |
-| VSS | ground and substrate, to the rail clamp | 4.0 x 16.6 um at the right edge, lower row |
+| VDD | 3.3 V rail, to the rail clamp | 4.0 x 15.0 um at the right edge, upper row |
+| VSS | ground and substrate, to the rail clamp | 4.0 x 15.05 um at the right edge, lower row |
 
 ## 3. Devices
 
@@ -50,7 +50,7 @@ solution with Y below VSS and milliamperes flowing into VDD. A node-set of X to 
 ## 4. Layout
 
 The cell is 171.0 x 120.4 um (20584 um2, signoff's area figure in the signoff run on the tree of commit
-d2558fe). The picture below is `make figures`.
+81f5b47). The picture below is `make figures`.
 
 ![pad_guard](pad_guard.png)
 
@@ -69,31 +69,35 @@ D_P2) to the last VDD sheet of D_N1.
 
 Each ESD group is an ESD array of the library (`agave_guard/layout/esd_diodes.py`) with its own sheets
 from Metal3 to Metal5 and a TopMetal1 pin per terminal. The cell joins the pins on TopMetal2 through
-TopVia2. A front array's sheets are sized for its share of 1.333 A, found by equal forward voltage on the
+TopVia2. The TopMetal2 straps over the backing rows run their whole length, so they stand 5 um apart, the
+space that the kit's rule TM2.bR asks of lines wider than 5 um beside each other over more than 50 um.
+Each strap is drawn 1.68 um inside its TopMetal1 band on the side of its row's other band, and 1 um inside
+on the side of the other row. A front array's sheets are sized for its share of 1.333 A, found by equal forward voltage on the
 kit's cards (0.889 A in the 4kv and 0.444 A in the 2kv), so its PAD sheet is 4.8 um and 4.1 um wide where
 the gallery's single cells, sized for the whole current, are 9.3 um wide.
 
 `make sizing` prints each strap's hand figure (`python -m agave_guard.analysis.pad_layout`). The table below
-is its output on commit b3462be. A run carries its through current whole and the current its diodes draw
-along it at half, which is the largest drop along a run fed evenly.
+is its output in the run of `make sizing` on the tree of commit 81f5b47, with seven backing diodes a side. A
+run carries its through current whole and the current its diodes draw along it at half, which is the
+largest drop along a run fed evenly.
 
 | strap | resistance | drop at its current |
 |-------|------------|---------------------|
 | PAD to the P-side fronts, TopMetal1 and TopMetal2 | 26.6 mOhm | 35.4 mV |
 | PAD to D_N2 | 12.7 mOhm | 16.9 mV |
-| X, fronts to the D_N1 band | 31.6 mOhm | 42.2 mV |
-| Y, D_N2 to the D_P2 band | 27.0 mOhm | 36.0 mV |
-| VDD, D_N1 band to the pin | 23.6 mOhm | 31.4 mV |
-| VSS, D_P2 band to the pin | 25.0 mOhm | 33.4 mV |
-| the arrays' own straps on the PS path (4kv front, D_N1) | 52.6, 52.3, 18.1, 17.2 mOhm | 46.8, 46.5, 24.2, 23.0 mV |
-| the PS path in all | | 249.5 mV |
-| the ND path in all | | 230.4 mV |
+| X, fronts to the D_N1 band | 41.5 mOhm | 55.3 mV |
+| Y, D_N2 to the D_P2 band | 39.4 mOhm | 52.6 mV |
+| VDD, D_N1 band to the pin | 34.1 mOhm | 45.5 mV |
+| VSS, D_P2 band to the pin | 34.8 mOhm | 46.4 mV |
+| the arrays' own straps on the PS path (4kv front, D_N1) | 52.6, 52.3, 12.9, 12.3 mOhm | 46.8, 46.5, 17.2, 16.4 mV |
+| the PS path in all | | 263.1 mV |
+| the ND path in all | | 246.2 mV |
 
 Each strap is held to 60 mV and each path to 300 mV, because the chosen clamp leaves PS 0.45 V under
 10 V on the schematic and MESD's own straps take 0.09 V of it. The strap limit was 50 mV until the rows
-grew to seven diodes, whose X band takes 51.7 mV. These hand figures stop at the PCells' Metal2 combs and
-leave out the TopVia2 bank under each TopMetal1 pin. Counted with the banks, the X strap drops about
-100 mV and the PS path about 344 mV, over both limits (doc/io_guard.md, section 6.2, a listed miss of
+grew to seven diodes. These hand figures stop at the PCells' Metal2 combs and leave out the TopVia2 bank
+under each TopMetal1 pin. Counted with the banks, the X strap drops about 112 mV and the PS path about
+355 mV, over both limits (doc/io_guard.md, section 6.2, a listed miss of
 tests/test_pad_strap_banks.py). The PCells' own metal, from the contacts to the combs, is in the extraction (section 6.2).
 
 ### 4.3 PAD metal
@@ -117,7 +121,7 @@ cell and on every gallery cell that holds a device. It finds each diode by its j
 emitter stripes of one ESD PCell taken together) and each MOS gate as Activ under GatPoly, and it passes a
 device only if the device lies wholly inside the hole of a closed loop of tap diffusion that carries
 contacts under Metal1 along its whole inner edge. An ESD PCell's own rings lie inside its recognition box
-and are the device's own terminals, so they do not count as a guard. On the tree of commit d2558fe the check finds 17 diodes, the schematic's count, each inside a ring. The planted fault no_ring
+and are the device's own terminals, so they do not count as a guard. On the tree of commit 81f5b47 the check finds 17 diodes, the schematic's count, each inside a ring. The planted fault no_ring
 (tests/cases/faults/no_ring.patch) deletes D_N1's ring in a copy, and the check then reports the five
 D_N1 diodes outside a closed ring (with five a side). A MOS gate laid over a ring's inner edge is taken as inside, a listed
 miss in tests/test_rings.py that no layout of the project draws.
@@ -127,17 +131,17 @@ miss in tests/test_rings.py that no layout of the project draws.
 `signoff run signoff/pad_guard.toml` ends in SIGNOFF PASS: DRC is clean in the kit's deck (density rules
 aside, since the cell is no finished tile), LVS matches with D_N2 as idiodevss_4kv, pex takes the own
 extracted netlist, the rows hold on it at the five locked corners, and the faults check catches no_ring. The
-table gives each row's worst figure from the signoff run on the tree of commit d2558fe.
+table gives each row's worst figure from the signoff run on the tree of commit 81f5b47.
 
 | row | limit | worst | corner and bias |
 |-----|-------|-------|-----------------|
-| pad_leakage | 50 nA | 0.0111 nA | ff_hot, VDD 3.6 V |
-| pad_capacitance (1 GHz) | 300 fF | 260.4 fF | ss_hot, pad 3.3 V |
+| pad_leakage | 50 nA | 0.0114 nA | ss_hot, VDD 3.6 V |
+| pad_capacitance (1 GHz) | 300 fF | 260.3 fF | ss_hot, pad 3.3 V |
 | pad_capacitance_junction (1 MHz) | 300 fF | 292.0 fF | ss_hot, pad 3.3 V |
 | loss_10ghz (stretch) | 1 dB | 0.52 dB | ss_hot, pad 0 V |
 
 With five backing diodes a side the cell read 252.0 fF at 1 GHz and 0.50 dB (commit b3462be). The two more
-backing diodes a side add 8.4 fF at 1 GHz, where X and Y sit nearer AC ground, and nothing at 1 MHz, where
+backing diodes a side added 8.4 fF at 1 GHz (commit d2558fe), where X and Y sit nearer AC ground, and nothing at 1 MHz, where
 R_P and R_N hold X and Y at their rails. The schematic with five a side read 180.2 fF at 1 MHz and 142.5 fF
 at 1 GHz at the same point, so the layout's metal adds about 110 fF.
 

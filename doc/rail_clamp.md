@@ -25,8 +25,8 @@ The cell has the two ports below, each labelled on TopMetal2 in the top cell.
 
 | port | function | pin |
 |------|----------|-----|
-| VDD | 3.3 V rail | 36.1 x 4.0 um at the foot of the VDD bus, bottom right |
-| VSS | ground and substrate | 36.1 x 4.0 um at the foot of the VSS bus, bottom centre |
+| VDD | 3.3 V rail | 65.0 x 4.0 um at the foot of the VDD bus, bottom right |
+| VSS | ground and substrate | 65.0 x 4.0 um at the foot of the VSS bus, bottom centre |
 
 Each pin is the foot of a bus that runs on TopMetal2 over its half of MESD and up to D_REV. The level above
 joins the two buses anywhere along them.
@@ -54,9 +54,8 @@ The values in brackets are the hand figures of `make sizing` at typ.
 
 ## 4. Layout
 
-The cell is 230.5 x 144.2 um (33238 um2, signoff's area figure in the signoff run on the tree of commit
-d2558fe). The picture
-below is `make figures`.
+The cell is 240.5 x 144.2 um (34683 um2, signoff's area figure in the signoff run on the tree of commit
+81f5b47). The picture below is `make figures`.
 
 ![rail_clamp](rail_clamp.png)
 
@@ -73,12 +72,18 @@ substrate ring (RS, RG, RD and RH from the bottom), and their terminals leave by
 where the cap line leaves them room. `agave_guard/layout/channel.py` refuses stubs of two nets that meet,
 and `agave_guard/layout/clamp_parts.py` refuses terminal stacks of two nets in one column.
 
-MESD stands at the right end of the row in its own substrate ring. Its gate bar carries nine stubs to the
-gate track. Its drain and source stripes are joined by Metal3 bands into two Metal4 halves, source on the
-left and drain on the right, as in the gallery's hv MOS. Each half is 61.4 um wide, over the 30 um that the
-kit allows without a slot, so it is cut into three pieces 2 um apart, and a tower of vias climbs from each
-piece to TopMetal2. The VSS and VDD buses run up from the towers over the channel to D_REV, which is
-mirrored so that its anode lies over the source half and its cathode over the drain half. A Metal3 jumper
+MESD stands at the right end of the row in its own substrate ring. Its 150 fingers are drawn as four kit
+PCells of 38, 38, 38 and 36 fingers, with a p+ substrate tie column between each two, joined to the ring's
+bottom side. No part of its N+ Activ then lies 18 um or more from a tie, under the 20 um of the kit's
+latch-up rule LU.b, where the middle of one PCell of 50 um fingers lay about 27 um from its ring. Each PCell
+has its own gate poly and thick oxide, and one Metal1 gate bar joins them over the tie columns' top ends
+and carries 16 stubs to the gate track. The drain and source stripes are joined by Metal3 bands into two
+Metal4 halves, source on the left and drain on the right, as in the gallery's hv MOS. Each half is 67.0 um
+wide, over the 30 um that the kit allows without a slot, so it is cut into three pieces 2 um apart, and a
+tower of vias climbs from each piece to TopMetal2. The two halves' towers stand 5 um apart, the space that
+the kit's rule TM2.bR asks of TopMetal2 lines wider than 5 um beside each other over more than 50 um. The
+VSS and VDD buses run up from the towers over the channel to D_REV, which is mirrored so that its anode lies
+over the source half and its cathode over the drain half. A Metal3 jumper
 joins D_REV's n-well ring to its cathode sheet. The VSS and VDD tracks of the channel reach their buses
 through towers from Metal3 to TopMetal2.
 
@@ -86,24 +91,25 @@ through towers from Metal3 to TopMetal2.
 
 `make sizing` prints the resistance of MESD's straps from the cell's own extracted netlist
 (`python -m agave_guard.analysis.clamp_layout`), and the table is its output in the run of `make sizing`
-on the tree of commit d2558fe. It injects an equal current into every finger's drain (or source) node and takes the
+on the tree of commit 81f5b47. It injects an equal current into every finger's drain (or source) node and takes the
 power-equivalent resistance to the port, so it holds the Metal1 and Metal2 stripes, the bands, the
 halves, the towers and the bus feet. The hand figure (`hand.strap_resistance`) stops at the Metal4
 halves.
 
 | figure | value |
 |--------|-------|
-| drain straps, finger nodes to the VDD pin | 38.1 mOhm |
-| source straps, finger nodes to the VSS pin | 38.1 mOhm |
-| both, own extraction | 76.2 mOhm |
+| drain straps, finger nodes to the VDD pin | 40.5 mOhm |
+| source straps, finger nodes to the VSS pin | 40.0 mOhm |
+| both, own extraction | 80.5 mOhm |
 | both, hand figure to the Metal4 halves | 92.2 mOhm |
-| difference | -17.4 %, held within 20 % |
-| drop at 1.333 A | 102 mV |
+| difference | -12.7 %, held within 20 % |
+| drop at 1.333 A | 107 mV |
 
 At 89 fingers the extraction read 70.7 mOhm against 65.7 mOhm by hand (+7.5 %). The hand figure's Metal3
 band term grows with the array's length, while the extraction grows much less, since each of the three
-pieces of a half has its own tower, so the hand figure now lies 17.4 % over the extraction, near the 20 %
-bar.
+pieces of a half has its own tower. At 150 fingers in one PCell, with the towers 2.2 um apart, the
+extraction read 76.2 mOhm, 17.4 % under the hand figure (commit d2558fe). The hand figure leaves out the
+tie columns and the towers' wider gap.
 
 The check fails on a copy of the netlist with every wiring resistor halved
 (tests/test_rail_clamp_extract.py).
@@ -118,25 +124,24 @@ tests/test_rail_clamp_layout.py holds a copy with MNF's ring cleared, which the 
 
 `signoff run signoff/rail_clamp.toml` ends in SIGNOFF OPEN, with the half-width fault as its one open item
 (section 7). DRC is clean in the kit's deck (density rules aside, since the cell is no finished tile), LVS
-matches with the kit's KLayout deck, pex takes the own extracted netlist, and every row holds on it at the
-five locked corners and the 20 mismatch samples. The table gives each row's worst figure from the signoff
-run on the tree of commit d2558fe, with MESD at 150 fingers. The rail benches then limited the step to
-0.5 ns, where they now take 2 ns; both read the rail peaks the same (3.7115 V and 5.8047 V at ss_hot, run by
-ngspice alone on the same decks). The benches hold no capacitance on VDD beyond the cell's own, and with a
+matches with the kit's KLayout deck, which merges MESD's four PCells into the schematic's one device, pex
+takes the own extracted netlist, and every row holds on it at the five locked corners and the 20 mismatch
+samples. The table gives each row's worst figure from the signoff run on the tree of commit 81f5b47. The
+benches hold no capacitance on VDD beyond the cell's own, and with a
 few nanofarads of decoupling on VDD the clamp does not fire and the rail rises past 6.5 V (section 1).
 
 | row | limit | worst | corner |
 |-----|-------|-------|--------|
 | clamp_leakage | 1 uA | 0.853 uA | ff_hot, 3.6 V |
-| rail_peak_hbm | 6.5 V | 3.71 V | ss_hot |
+| rail_peak_hbm | 6.5 V | 3.72 V | ss_hot |
 | rail_peak_hbm_reverse | 6.5 V | 1.32 V | ss_cold |
 | hbm_source_short | 1.3067 to 1.36 A | 1.3223 A | tt |
 | hbm_source_rise | 1.8 to 2.2 ns | 1.999 ns | tt |
-| droop_fast_power_on | 10 % | 5.52 % | ff_hot |
-| droop_fast_power_on_mismatch | 10 % | 1.99 % | tt, sample 20 of 20 |
+| droop_fast_power_on | 10 % | 5.55 % | ff_hot |
+| droop_fast_power_on_mismatch | 10 % | 2.00 % | tt, sample 20 of 20 |
 | slow_power_on_current | 1 uA | 0.886 uA | ff_hot |
 | release_after_zap | 1 uA | 0.857 uA | ff_hot |
-| rail_peak_200ps (stretch) | 6.5 V | 5.80 V | ss_hot |
+| rail_peak_200ps (stretch) | 6.5 V | 5.82 V | ss_hot |
 | hbm_source_rise_200ps | 0.18 to 0.22 ns | 0.200 ns | tt |
 
 With 89 fingers the same rows read 0.535 uA of leakage, a 3.64 V rail peak and a 1.67 % droop (CI run of
@@ -187,7 +192,7 @@ The two faults of the specification are [[fault]] entries of `signoff/rail_clamp
 the sizes that the schematic, the layout and the extraction all read, and its build (`make clamp`) remakes
 the three.
 
-The figures are from the signoff run on the tree of commit d2558fe.
+The figures are from the signoff run on the tree of commit 81f5b47.
 
 | fault | patch | row | figure on the patched copy | result |
 |-------|-------|-----|----------------------------|--------|
@@ -195,21 +200,21 @@ The figures are from the signoff run on the tree of commit d2558fe.
 | clamp nMOS at half width | mesd_half_sizes (75 of 150 fingers) | rail_peak_hbm | 3.70 V at ss_hot | not caught, listed |
 
 MESD is sized for the pad peaks, several times the width the rail row needs, so its half width still holds
-the rail under 6.5 V. The half-width copy even reads 10 mV lower than the whole clamp, because its smaller
+the rail under 6.5 V. The half-width copy even reads 20 mV lower than the whole clamp, because its smaller
 gate rises sooner. The entry stays in and is listed in signoff/pending (rail_clamp:faults:mesd_half). The
 clamp is never narrowed for the fault. The same patch is a second [[fault]] on io_guard, whose PS row it
-flips on the extracted layout (10.18 V at ss_hot, doc/io_guard.md, section 8).
+flips on the extracted layout (10.20 V at ss_hot, doc/io_guard.md, section 8).
 
 ## 8. Waveforms
 
 The pictures below are `make figures` (`python -m agave_guard.analysis.rail_waves`), on the extracted
-netlist of the tree of commit d2558fe. The fast power-on at tt reads a droop of 1.99 % both from the bench
+netlist of the tree of commit 81f5b47. The fast power-on at tt reads a droop of 1.99 % both from the bench
 and from the waveform read in Python. The gate couples up to about 0.6 V during the 25
 ns ramp and falls back as the driver settles.
 
 ![fast power-on at tt](rail_clamp_power_on.png)
 
-On the 2 kV zap at ss_hot the rail peaks at 3.71 V near 0.6 ns, while the gate is still rising. From about 3
+On the 2 kV zap at ss_hot the rail peaks at 3.72 V near 0.7 ns, while the gate is still rising. From about 3
 ns the gate follows the rail, and both decay with the source's charge.
 
 ![2 kV HBM at ss_hot](rail_clamp_hbm.png)
