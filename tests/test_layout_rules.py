@@ -8,8 +8,9 @@ import klayout.db as db
 import pytest
 
 from agave_guard import kit
+from agave_guard.blocks import rail_clamp
 from agave_guard.layout import draw, mos_array
-from agave_guard.sizing import primitives
+from agave_guard.sizing import pad, primitives, rc_triggers
 
 ROOT   = Path(__file__).resolve().parents[1]
 BLOCKS = ("pad_guard", "rail_clamp", "io_guard")
@@ -93,7 +94,6 @@ def test_every_n_activ_lies_near_a_substrate_tie(block):
 
 
 def test_mesd_is_cut_into_groups_under_the_tie_count():
-    from agave_guard.blocks import rail_clamp
     array = rail_clamp.mesd_array()
     cut = mos_array.groups(array, rail_clamp.TIE_FINGERS)
     assert sum(cut) == array.fingers
@@ -282,8 +282,6 @@ def test_grouped_device_draws_every_finger_and_a_tie_between_groups():
 @pytest.mark.xfail(strict=True, reason="listed miss: at 75 fingers the VSS bus's strip lands 0.2 um off a "
                                        "tower piece and leaves a TopMetal2 notch of 1.8 um, under TM2.b's 2 um")
 def test_half_width_fault_keeps_the_topmetal2_space(monkeypatch):
-    from agave_guard.blocks import rail_clamp
-    from agave_guard.sizing import pad, rc_triggers
     monkeypatch.setattr(rc_triggers, "MESD_FINGERS", pad.MESD_FINGERS // 2)
     layout = draw.new_layout()
     top, _ = rail_clamp.draw_cell(layout)

@@ -371,11 +371,16 @@ def _column_runs(found, side, net, total):
     return runs
 
 
+def _strap_over(found, net, band):
+    """The net's tallest TopMetal2 box that runs a band's whole length."""
+    return max((box for box in found.tm2[net] if box[0] <= band[0] + 1e-6 and box[2] >= band[2] - 1e-6),
+               key=_height)
+
+
 def _row_runs(found, row, role, net, total, port_x):
     """A backing row's band, fed evenly by its diodes, and its run to the port or the front."""
     band = row.pin(role)
-    strap = max((box for box in found.tm2[net] if box[0] <= band[0] + 1e-6 and box[2] >= band[2] - 1e-6),
-                key=_height)
+    strap = _strap_over(found, net, band)
     along = pad_floor.Run(_width(band), ((TM1, _height(band)), (TM2, _height(strap))), 0.0, total)
     beyond = pad_floor.Run(abs(port_x - (band[2] if port_x > band[2] else band[0])), ((TM2, _height(strap)),),
                            total, 0.0)
@@ -439,8 +444,7 @@ def straps(found):
     result = [pad_p, pad_n]
     for name, side, row in (("X", found.front_p, found.d_n1), ("Y", found.front_n, found.d_p2)):
         band = row.pin("PAD")
-        drawn = max((box for box in found.tm2[name] if box[0] <= band[0] + 1e-6 and box[2] >= band[2] - 1e-6),
-                    key=_height)
+        drawn = _strap_over(found, name, band)
         nearest = side[0].pin(side[0].comb_role)
         strap = (nearest[0], max(drawn[1], nearest[1]), band[0], min(drawn[3], nearest[3]))
         cross = pad_floor.Run(round(band[0] - (nearest[0] + nearest[2]) / 2, 3), ((TM2, _height(strap)),),

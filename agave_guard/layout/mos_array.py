@@ -82,9 +82,10 @@ def draw_device(canvas, array, x0=0.0, y0=0.0, tie_fingers=None):
     library = kit.load_pcells()
     w = array.w
     top = y0 + w
+    cut = groups(array, tie_fingers)
     centres, gate_ends, outlines = [], [], []
     x = x0
-    for fingers in groups(array, tie_fingers):
+    for fingers in cut:
         params = {"w": f"{fingers * w:g}u", "l": f"{array.l:g}u", "ng": str(fingers)}
         device = canvas.layout.create_cell(PCELLS[array.device], library.name(), params)
         if device is None:
@@ -129,7 +130,7 @@ def draw_device(canvas, array, x0=0.0, y0=0.0, tie_fingers=None):
 
     # stripes: source on even columns of each group, drain on odd, Via2 only into their own bands
     index = 0
-    for fingers in groups(array, tie_fingers):
+    for fingers in cut:
         for k in range(fingers + 1):
             xc = centres[index + k]
             net = "S" if k % 2 == 0 else "D"
